@@ -1,0 +1,72 @@
+moscount rearm
+*------------------------------------------------------------------------------
+* rearm.sp  Second photon swept through hold-off and recharge
+*------------------------------------------------------------------------------
+.include rig.inc
+
+.param t_first = 12n  t_second = 12.1n  t_third = 52n
+
+*--- levels for the control block ------------------------------------------------
+VLEVEL    vdd_level   0          {vdd}
+
+XDUT      ANODE RST_N SEL EXP VG VC COL VDD VSS   pixel
+
+*--- controls through 1 kohm ----------------------------------------------------
+VRST      rst_source  0  PULSE(0 {vdd} 4n 1n 1n 200n 400n)
+RRST      rst_source  RST_N  1k
+VEXP      exp_source  0  PULSE(0 {vdd} 7n 1n 1n 200n 400n)
+REXP      exp_source  EXP    1k
+VSEL      sel_source  0  0
+RSEL      sel_source  SEL    1k
+
+*--- three photons --------------------------------------------------------------
+VTRIG     TRIG  0  PWL(0 0
++                  {t_first}  0  {t_first+50p}  1  {t_first+250p}  1  {t_first+300p}  0
++                  {t_second} 0  {t_second+50p} 1  {t_second+250p} 1  {t_second+300p} 0
++                  {t_third}  0  {t_third+50p}  1  {t_third+250p}  1  {t_third+300p}  0)
+
+* The photon corners are breakpoints, so steps are fine there and grow to
+* tmax in the holds.
+.tran 10p 60n 0 0.2n
+
+.control
+set num_threads=1
+save v(vdd_level) v(xdut.pulse) v(xspad.state)
+
+* Sweep the second photon from 0.1 ns to 11 ns after the first, which
+* reaches past the end of the recharge pulse at every corner.
+set point = 1
+set point_count = 110
+set latched_count = 0
+set run_count = 0
+while $point <= $point_count
+  let second = 12n + $point * 0.1n
+  alterparam t_second = $&second
+  reset
+  run
+
+*--- judge one point ------------------------------------------------------------
+  let failed = 1
+  let level = 0.5 * v(vdd_level)[0]
+  meas tran state_before find v(xspad.state) at=51.9n
+  meas tran state_end    find v(xspad.state) at=60n
+  meas tran pulse_before find v(xdut.pulse) at=51.9n
+  meas tran pulse_after  max  v(xdut.pulse) from=52n to=58n
+  let failed = (state_before gt 0.5) | (state_end gt 0.5) | (pulse_before gt level) | (pulse_after lt level)
+  if failed
+    let count = $latched_count + 1
+    set latched_count = "$&count"
+    echo "failed at second photon $&second s"
+  end
+
+  let count = $run_count + 1
+  set run_count = "$&count"
+  destroy all
+  let next = $point + 1
+  set point = "$&next"
+end
+
+echo "latched = $latched_count"
+echo "points = $run_count"
+.endc
+.end
