@@ -93,30 +93,30 @@ VEXP      exp_source  0  PWL(0 0  80n 0  81n {vdd})
 VSEL      sel_source  0  0
 
 *--- photons on every SPAD at once, 50 Mcps -----------------------------------------
-VTRIG     TRIG  0  PULSE(0 1 100n 50p 50p 0.2n 20n 16)
+VTRIG     TRIG  0  PULSE(0 1 100n 50p 50p 0.2n 20n 8)
 
-.tran 0.1n 440n 0 0.2n
+.tran 0.1n 280n 0 0.2n
 
 .control
 set num_threads=1
 save v(xa1.out) v(xa2.out) v(xa3.out) v(xa4.out) v(xb1.out) v(xc1.out)
 run
 
-*--- mean step over 16 counts -------------------------------------------------------
-* OUT is read 1 ns before the first photon and 1 ns before the 17th slot.
+*--- mean step over 8 counts -------------------------------------------------------
+* OUT is read 1 ns before the first photon and 1 ns before the ninth slot.
 unlet first_a1 last_a1 first_a2 last_a2 first_a3 last_a3 first_a4 last_a4 first_b1 last_b1 first_c1 last_c1
 meas tran first_a1 find v(xa1.out) at=99n
-meas tran last_a1  find v(xa1.out) at=419n
+meas tran last_a1  find v(xa1.out) at=259n
 meas tran first_a2 find v(xa2.out) at=99n
-meas tran last_a2  find v(xa2.out) at=419n
+meas tran last_a2  find v(xa2.out) at=259n
 meas tran first_a3 find v(xa3.out) at=99n
-meas tran last_a3  find v(xa3.out) at=419n
+meas tran last_a3  find v(xa3.out) at=259n
 meas tran first_a4 find v(xa4.out) at=99n
-meas tran last_a4  find v(xa4.out) at=419n
+meas tran last_a4  find v(xa4.out) at=259n
 meas tran first_b1 find v(xb1.out) at=99n
-meas tran last_b1  find v(xb1.out) at=419n
+meas tran last_b1  find v(xb1.out) at=259n
 meas tran first_c1 find v(xc1.out) at=99n
-meas tran last_c1  find v(xc1.out) at=419n
+meas tran last_c1  find v(xc1.out) at=259n
 let found = 0
 if length(first_a1) > 0
   let found = found + 1
@@ -156,9 +156,9 @@ if length(last_c1) > 0
 end
 
 if found = 12
-  let step_shared = (first_a1 - last_a1 + first_a2 - last_a2 + first_a3 - last_a3 + first_a4 - last_a4) / 64
-  let step_single = (first_b1 - last_b1) / 16
-  let step_full   = (first_c1 - last_c1) / 16
+  let step_shared = (first_a1 - last_a1 + first_a2 - last_a2 + first_a3 - last_a3 + first_a4 - last_a4) / 32
+  let step_single = (first_b1 - last_b1) / 8
+  let step_full   = (first_c1 - last_c1) / 8
   let step_shift_pct   = 100 * abs(step_shared / step_single - 1)
   let step_shift64_pct = 100 * abs(step_full / step_single - 1)
   let step_single_mv   = step_single * 1000

@@ -23,7 +23,7 @@ C {lab_pin.sym} 60 30 0 1 {name=l9 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 60 0 0 {name=l10 sig_type=std_logic lab=WIN}
 C {lab_pin.sym} 60 90 0 1 {name=l11 sig_type=std_logic lab=c}
 C {lab_pin.sym} 60 60 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {W/L 2u/1u as two 1u/1u fingers, the finger that the replica copies at 2 uA each} 110 40 0 0 0.2 0.2 {}
+T {W/L 2u/1u as two 1u/1u fingers, the finger that the replica copies at 8 uA each} 110 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 60 0 0 {name=MNR w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 30 0 1 {name=l13 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 60 0 0 {name=l14 sig_type=std_logic lab=CRST}
@@ -37,10 +37,10 @@ C {lab_pin.sym} 60 250 0 1 {name=l19 sig_type=std_logic lab=c}
 C {lab_pin.sym} 60 220 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {dummy on WIN_N, with MNR it cancels the share of the overlap charge of MNT that follows VG} 110 200 0 0 0.2 0.2 {}
 T {capacitors} 1000 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 -100 0 0 {name=Cp model=cap_cmim w=1.75u l=1.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 -100 0 0 {name=Cp model=cap_cmim w=1.95u l=1.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -130 0 1 {name=l21 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1080 -70 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {about 5 fF, c totals about 11 fF with junctions and overlaps; sized for 3.6 mV} 1150 -120 0 0 0.2 0.2 {}
+T {about 6 fF, c totals about 12 fF with junctions and overlaps, sized for a 3.6 mV step} 1150 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l23 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1600 -70 0 1 {name=l24 sig_type=std_logic lab=VSS}

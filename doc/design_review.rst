@@ -153,3 +153,37 @@ each group.
      - an exposure input EXP gates new windows in the shaper and lets a
        started window finish
      - frame bench keeps photons arriving while held and read
+
+3 Fixes that changed the plan
+-----------------------------
+
+R3 is met by a dummy transistor on c whose gate is WIN_N. Its overlap charge,
+with MNR's, cancels the share of MNT's overlap charge that follows VG. In
+block runs at the typical process with the real shaper and replica, the
+charge moved per window changed by −0.3% from 3.0 to 3.6 V. That run is a
+scratch run outside CI, and the bench at tt process with VDD at 3.0 and
+3.6 V is part of the crossings run, which is not built yet.
+
+R8 is met differently from the plan. The replica copies are five 1/1 µm
+fingers (5 µm²) at 8 µA each, not 20 µm², because a larger overdrive was
+needed to hold INL (see the failure notes). The larger overdrive also
+shrinks the share of every threshold offset, and the mismatch bench with
+20 fixed seeds at tt is the check.
+
+S1 is met by a recharge request that holds itself and retriggers once every
+hold-off for as long as the anode stays high. The rearm bench sweeps a
+second photon through hold-off and recharge in 0.1 ns steps and counts a
+point as failed when the SPAD still conducts at the end or when a third
+photon gives no PULSE.
+
+S2 is still open. VG and VC are driven by local two-transistor loops in the
+replica, and VC is tied to VG by 15 pF, but c samples VC before the window,
+so a VG drop inside the window goes straight into the step. With all 64
+pixels of a column firing at once the step falls by about 8% at tt. A
+remedy needs the WIN drivers to stop drawing their charge from VG inside
+the window, or several hundred pF on VG. The own row ``column_full`` holds
+it at 2% and stands in the pending list.
+
+S4 is met by the VC loop. Its DC output resistance is near 50 Ω, and the
+stability bench shows VC moving by about 1.2 mV under the 11.5 µA that 64
+pixels at a 20 ns period return, about 0.2% of the overdrive.

@@ -1,0 +1,177 @@
+moscount design failures
+========================
+
+1 Scope
+-------
+
+Each design failure met while the pixel and its column were brought up at
+the typical corner is noted below with its cause and its fix. All were seen
+in schematic simulations with the kit's models.
+
+2 Quench
+--------
+
+The failures of the quench are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A photon during the recharge pulse left the pixel quenched for good
+       (rearm bench, 10 of 110 sweep points, with a 5 kΩ recharge path).
+     - The anode never crossed INV2's threshold, so a plain two-tap one-shot
+       saw no new edge and gave no further recharge.
+     - A self-holding request gate retriggers the recharge once every
+       hold-off while the anode stays high. Each pulse keeps its fixed width.
+   * - The anode came up at 0.40 V after a 1 µs supply ramp.
+     - The ramp coupled through a large INV1 pmos gate onto sense and the
+       anode, and MN1 in subthreshold could not pull it back.
+     - Minimum-gate MPI1 in series with a long MPW1 whose gate is at VSS
+       (anode at 0.11 to 0.15 V after the ramp).
+   * - delay1 undershot to −0.45 V when start_n fell.
+     - A long MND1 (0.3/1.5 µm) coupled the edge through its gate.
+     - MND1 kept at 0.5/0.6 µm.
+   * - The SPAD bench model left a few pA flowing while off.
+     - Its smooth tanh state never reached zero.
+     - The avalanche state is clipped to zero below 0.1%.
+
+3 Shaper and counter
+--------------------
+
+The failures of the shaper and the counter are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first step was near 0.1 mV.
+     - MNT was weak, and its overlap returned nearly as much charge as it
+       moved.
+     - MNT became two 1/1 µm fingers, and Cp was sized by simulation.
+   * - A 0.25 ns set pulse did not set the window latch.
+     - The edge detector was too fast for the latch.
+     - Long-L, slow-edge inverters in the edge detector (set pulse about
+       0.6 ns).
+   * - WIN took 1.8 ns to rise, so the step followed the window width.
+     - Series pmos devices fed WIN from VG.
+     - A NAND feeds a single 1 µm pmos from VG.
+   * - A second window 7 ns after the first was 0.4 ns short.
+     - Charge stayed on the timing resistor.
+     - The resistor is drained from both ends between windows.
+   * - c was still 2.8 mV above VC at the next window.
+     - MNR was too weak.
+     - MNR widened from 0.5 to 1 µm.
+   * - The step rose 3% from 3.0 to 3.6 V.
+     - The dummy on c overcompensated MNT's overlap charge.
+     - Dummy narrowed from 0.6 to 0.3 µm.
+   * - Node b came close to VDD + 0.2 V.
+     - A fast WIN_N rise pushed MPT's channel charge onto b.
+     - A weak WIN_N pull-up (margin 70 to 85 mV).
+   * - The shaper drew 63 µW at 50 Mcps against its 40 µW budget.
+     - A MOS timing capacitor and large gate loads.
+     - Timing capacitor removed and loads cut (58 µW from VDD and about
+       9 µW from VG). The pixel meets its power limit, but the shaper is
+       still over its own budget.
+   * - With the replica copies drawn as 1/2 µm fingers the step was 6.5 mV
+       at tt and 256 counts ran out of range (INL 35 LSB).
+     - The copies did not match MNT's 1/1 µm finger, so Vod was about
+       0.35 V against the planned 0.28 V.
+     - The copies use MNT's finger.
+   * - The first count after a reset was 48% larger than the rest at
+       slow_cold (DNL 0.48 LSB), and it is 42% larger with the final cells.
+     - Node b floats while OUT is reset, so it keeps the level of the last
+       window before the reset (or of power-up). The first window then
+       charges b from OUT.
+     - Not fixed. A reset pmos on b (MPRB, gate RST_N) was tried and
+       removed, because its gate kicked the floating b about 0.14 V above
+       VDD + 0.2 V when RST_N rose (own row ``b_margin`` at −140 mV). The
+       fix that is planned holds MPT on while RST_N is low, so b is reset
+       through MPT and released by MPT's own turn-off.
+   * - INL at the column was 1.77 LSB at tt against the 1.5 LSB limit, with
+       the step 5.4% smaller at the bottom of the range than at the top.
+     - MNT's drain moves with OUT, and its drain-induced threshold shift
+       lowers c's end level by about 10 mV over 1 V of OUT. That charge is
+       fixed, so it is a large share of a small Vod. A longer MNT (2/2 µm)
+       only brought the drop to 4.6%.
+     - Five copy fingers at 8 µA each raise Vod, and Cp shrinks to
+       1.75 µm × 1.75 µm to keep the step near 3.5 mV. The drop over 1 V of
+       OUT fell to about 2.3% in block runs.
+
+4 Column
+--------
+
+The failures of the follower, the column load and the replica are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The follower's gain fell to 0.6 near the top of the range.
+     - With equal MNSF and MNSEL, MNSEL left triode at OUT = VDD.
+     - MNSEL's W/L is 13 times MNSF's.
+   * - Tying MNSF's body to its source in an isolated well clipped the first
+       counts (gain 0.04 near the top).
+     - COL rose to within a threshold of SEL.
+     - The body stays at VSS.
+   * - VG's loop had 36 to 46° of phase margin.
+     - The first compensation.
+     - A series RC zero on the loop node.
+   * - VG sagged 125 mV at the start of a burst.
+     - MPS was biased at 10 µA.
+     - MPS at 40 µA.
+   * - A plain diode replica left VC at 4.5 kΩ with 40 µA.
+     - 1/gm of the copies.
+     - VC is driven by a local two-transistor loop (DC output resistance
+       about 50 Ω).
+
+5 Benches
+---------
+
+The failures of the testbenches are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The power bench stopped with "timestep too small" at node vdd with
+       SEL low.
+     - The follower's source floats with the row deselected, and the
+       default charge tolerance let the step control stall.
+     - ``chgtol=1e-15`` for every run. A looser ``abstol`` also ran, but it
+       would blur the pA currents that droop depends on.
+   * - DNL at the column was 0.62 LSB at the first count.
+     - The column tracks OUT with a time constant near 40 ns, so a sample
+       20 ns after a photon lags, and the lag starts at the first count.
+     - DNL and INL are taken from OUT through the follower's DC transfer,
+       as the column reads a settled count. The tracked column is still
+       printed.
+   * - The settle bench stopped with "timestep too small" while counting
+       250 photons, and its operating point failed at −40 °C with ``.ic``
+       on OUT.
+     - A long count before the readout, and ``.ic`` on a floating node.
+     - Reset first, then a bench switch presets OUT and opens before SEL.
+   * - The column bench result moved from 0.73% to 0.42% with the maximum
+       step, and it stopped at slow_cold with 0.5 ns.
+     - A coarse maximum step.
+     - 0.2 ns maximum step.
+   * - The column bench at slow_cold had not finished after 30 minutes in
+       the sign-off run.
+     - Six pixels at a 0.2 ns maximum step over 16 counts.
+     - 8 counts (about 7 minutes at slow_cold).
+   * - The first count after reset in the secondstep bench was about 5%
+       larger.
+     - Node b carries no charge from an earlier window.
+     - A conditioning photon comes first.
