@@ -5,6 +5,7 @@ moscount plan review
 -------
 
 The plan of the pixel and its column was reviewed before design work began.
+Figures quoted here are from schematic simulations; each names its run.
 Each finding below was shown with a failing case worked by hand from the
 kit's process data, and the plan was changed to remove it. Findings S1 to S6
 came from a second reading of the plan and the specification, also without
@@ -167,8 +168,9 @@ scratch run outside CI, and the bench at tt process with VDD at 3.0 and
 R8 is met differently from the plan. The replica copies are five 1/1 µm
 fingers (5 µm²) at 8 µA each, not 20 µm², because a larger overdrive was
 needed to hold INL (see the failure notes). The larger overdrive also
-shrinks the share of every threshold offset, and the mismatch bench with
-20 fixed seeds at tt is the check.
+shrinks the share of every threshold offset. The mismatch bench with 20
+fixed seeds at tt gave a step sigma/mean of 1.39% (CI run of 2026-12-23,
+schematic).
 
 S1 is met by a recharge request that holds itself and retriggers once every
 hold-off for as long as the anode stays high. The rearm bench sweeps a
@@ -179,11 +181,14 @@ photon gives no PULSE.
 S2 is still open. VG and VC are driven by local two-transistor loops in the
 replica, and VC is tied to VG by 15 pF, but c samples VC before the window,
 so a VG drop inside the window goes straight into the step. With all 64
-pixels of a column firing at once the step falls by about 8% at tt. A
+pixels of a column firing at once the step falls by 8.7% at tt and by 7.7 to
+9.2% over the three corners (column bench in the CI run of 2026-12-23,
+schematic). A
 remedy needs the WIN drivers to stop drawing their charge from VG inside
 the window, or several hundred pF on VG. The own row ``column_full`` holds
 it at 2% and stands in the pending list.
 
 S4 is met by the VC loop. Its DC output resistance is near 50 Ω, and the
-stability bench shows VC moving by about 1.2 mV under the 11.5 µA that 64
-pixels at a 20 ns period return, about 0.2% of the overdrive.
+stability bench shows VC moving by 1.1 to 1.5 mV under the 11.5 µA that 64
+pixels at a 20 ns period return, about 0.2% of the overdrive (CI run of
+2026-12-23, schematic).

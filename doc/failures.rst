@@ -6,7 +6,10 @@ moscount design failures
 
 Each design failure met while the pixel and its column were brought up at
 the typical corner is noted below with its cause and its fix. All were seen
-in schematic simulations with the kit's models.
+in schematic simulations with the kit's models on 2026-12-23, in the
+project's benches run one at a time with ``signoff sim`` or in block decks
+outside the repository. Figures from block decks cannot be repeated from the
+repository and are marked so where they matter.
 
 2 Quench
 --------
@@ -101,7 +104,9 @@ The failures of the shaper and the counter are listed in the following table.
        only brought the drop to 4.6%.
      - Five copy fingers at 8 µA each raise Vod, and Cp shrinks to
        1.75 µm × 1.75 µm to keep the step near 3.5 mV. The drop over 1 V of
-       OUT fell to about 2.3% in block runs.
+       OUT fell to about 2.3% in block decks. The linearity bench then gave INL
+of 0.91, 0.93 and 1.13 LSB at tt, slow_cold and fast_hot (CI run of
+2026-12-23).
 
 4 Column
 --------
