@@ -1,6 +1,6 @@
 # moscount
 
-moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a 1 pF capacitor. The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column sets the transfer device's overdrive, so the step follows neither supply nor threshold. Every device is sg13_hv MOS or cap_cmim at 3.0 to 3.6 V, from −40 to 105 °C.
+moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a 1 pF capacitor. The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column holds VC one copy of the transfer device's gate-source voltage below VG, so the overdrive, and with it the step, follows neither supply nor threshold. Two local loops in the replica keep VG and VC stiff. Every device is sg13_hv MOS or cap_cmim at 3.0 to 3.6 V, from −40 to 105 °C.
 
 ## Block diagram
 
@@ -13,7 +13,7 @@ moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors i
  │ retriggered       gated by EXP                  Cp, C, MPRST       MNSEL     │
  │ recharge                ▲ VG                    ▲ VC  ▲ RST_N      ▲ SEL      │
  └─────────────────────────┼───────────────────────┼─────────────────────────────┘
- column:  replica (VG from VDD, diode copies of MNT) ── VG, VC        colload (10 µA) on COL
+ column:  replica (VG from VDD, looped copies of MNT) ── VG, VC       colload (10 µA) on COL
           bench current IREP                                          bench current IBN
 ```
 
