@@ -158,12 +158,14 @@ each group.
 3 Fixes that changed the plan
 -----------------------------
 
-R3 is met by a dummy transistor on c whose gate is WIN_N. Its overlap charge,
-with MNR's, cancels the share of MNT's overlap charge that follows VG. In
-block runs at the typical process with the real shaper and replica, the
-charge moved per window changed by −0.3% from 3.0 to 3.6 V. That run is a
-scratch run outside CI, and the bench at tt process with VDD at 3.0 and
-3.6 V is part of the crossings run, which is not built yet.
+R3 is addressed by a dummy transistor on c whose gate is WIN_N. Its overlap
+charge, with MNR's, cancels the share of MNT's overlap charge that follows
+VG. In a scratch block deck outside CI, with the real shaper and replica at
+the typical process, the charge moved per window changed by −0.3% from 3.0
+to 3.6 V. That deck had an interim Cp of 2.4 µm × 2.4 µm, not the final
+1.95 µm × 1.95 µm, so the final cells are not yet shown to meet R3. The
+bench at tt process with VDD at 3.0 and 3.6 V is part of the crossings run,
+which is not built yet.
 
 R8 is met differently from the plan. The replica copies are five 1/1 µm
 fingers (5 µm²) at 8 µA each, not 20 µm², because a larger overdrive was
@@ -183,8 +185,7 @@ replica, and VC is tied to VG by 15 pF, but c samples VC before the window,
 so a VG drop inside the window goes straight into the step. With all 64
 pixels of a column firing at once the step falls by 8.7% at tt and by 7.7 to
 9.2% over the three corners (column bench in the CI run of 2026-12-23,
-schematic). A
-remedy needs the WIN drivers to stop drawing their charge from VG inside
+schematic). A remedy needs the WIN drivers to stop drawing their charge from VG inside
 the window, or several hundred pF on VG. The own row ``column_full`` holds
 it at 2% and stands in the pending list.
 
