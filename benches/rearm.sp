@@ -31,14 +31,16 @@ VTRIG     TRIG  0  PWL(0 0
 
 .control
 set num_threads=1
-save v(vdd_level) v(xdut.pulse) v(xspad.state)
+save v(vdd_level) v(xdut.pulse) v(xspad.state) v(xdut.out)
 
 * Sweep the second photon from 0.1 ns to 11 ns after the first, which
 * reaches past the end of the recharge pulse at every corner.
 set point = 1
 set point_count = 110
+set failed_measure = 0
 set latched_count = 0
 set run_count = 0
+let partial_pct = 0
 while $point <= $point_count
   let second = 12n + $point * 0.1n
   alterparam t_second = $&second
@@ -59,6 +61,24 @@ while $point <= $point_count
     echo "failed at second photon $&second s"
   end
 
+*--- partial window ------------------------------------------------------------
+* The first and third photons add one step each, and the second adds nothing
+* or one whole step; anything between is a partial window.
+  let out_start = 1e99
+  let out_held = 1e99
+  let out_end = 1e99
+  meas tran out_start find v(xdut.out) at=11.9n
+  meas tran out_held  find v(xdut.out) at=51.9n
+  meas tran out_end   find v(xdut.out) at=59.9n
+  if max(max(out_start, out_held), out_end) > 1e98
+    set failed_measure = 1
+  else
+    let step_third = out_held - out_end
+    let step_second = out_start - out_held - step_third
+    let share = min(abs(step_second), abs(step_second - step_third)) / step_third
+    let partial_pct = max(partial_pct, 100 * share)
+  end
+
   let count = $run_count + 1
   set run_count = "$&count"
   destroy all
@@ -68,5 +88,10 @@ end
 
 echo "latched = $latched_count"
 echo "points = $run_count"
+if $failed_measure = 0
+  echo "partial_pct = $&partial_pct"
+else
+  echo "rearm: an OUT sample failed, no partial figure printed"
+end
 .endc
 .end

@@ -39,8 +39,8 @@ T {dummy on WIN_N, with MNR it cancels the share of the overlap charge of MNT th
 T {capacitors} 1000 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -100 0 0 {name=Cp model=cap_cmim w=1.95u l=1.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -130 0 1 {name=l21 sig_type=std_logic lab=c}
-C {lab_pin.sym} 1080 -70 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {about 6 fF, c totals about 12 fF with junctions and overlaps, sized for a 3.6 mV step} 1150 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 -70 0 1 {name=l22 sig_type=std_logic lab=VG}
+T {about 6 fF to VG, so its share of the step follows VG - VC before the window and not VG sagging inside it} 1150 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l23 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1600 -70 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -61,3 +61,4 @@ C {iopin.sym} 1880 -400 0 0 {name=p5 lab=VC}
 C {opin.sym} 2000 -400 0 0 {name=p6 lab=OUT}
 C {iopin.sym} 2120 -400 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 2240 -400 0 0 {name=p8 lab=VSS}
+C {iopin.sym} 2360 -400 0 0 {name=p9 lab=VG}

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -80 60 80 {}
+B 4 -60 -80 60 97.5 {}
 T {@symname} -50 -110 0 0 0.25 0.25 {}
-T {@name} -50 85 0 0 0.2 0.2 {}
+T {@name} -50 102.5 0 0 0.2 0.2 {}
 L 4 -80 -60 -60 -60 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=WIN dir=in}
 T {WIN} -55 -66 0 0 0.2 0.2 {}
@@ -34,3 +34,6 @@ T {VDD} -55 34 0 0 0.2 0.2 {}
 L 4 -80 60 -60 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
 T {VSS} -55 54 0 0 0.2 0.2 {}
+L 4 -80 77.5 -60 77.5 {}
+B 5 -82.5 75 -77.5 80 {name=VG dir=inout}
+T {VG} -55 71.5 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@
 
 *--- blocks ---------------------------------------------------------------------
 Xquench    ANODE PULSE VDD VSS                      quench
-Xshaper    PULSE EXP WIN WIN_N CRST VG VDD VSS      shaper
-Xcounter   WIN WIN_N CRST RST_N VC OUT VDD VSS      counter
+Xshaper    PULSE EXP WIN WIN_N CRST VG VDD VSS RST_N  shaper
+Xcounter   WIN WIN_N CRST RST_N VC OUT VDD VSS VG  counter
 Xfollower  OUT SEL COL VDD VSS                      follower
 
 *--- estimated wire loads -------------------------------------------------------

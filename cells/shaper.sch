@@ -157,7 +157,7 @@ C {lab_pin.sym} 580 1780 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 1940 0 0 {name=MP15 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1970 0 1 {name=l113 sig_type=std_logic lab=winn_stack}
 C {lab_pin.sym} 20 1940 0 0 {name=l114 sig_type=std_logic lab=armed}
-C {lab_pin.sym} 60 1910 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 1910 0 1 {name=l115 sig_type=std_logic lab=winn_top}
 C {lab_pin.sym} 60 1940 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 1940 0 0 {name=MP16 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1970 0 1 {name=l117 sig_type=std_logic lab=WIN_N}
@@ -221,7 +221,7 @@ T {window timer} 2040 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2120 1300 0 0 {name=MP21 w=0.4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 1330 0 1 {name=l161 sig_type=std_logic lab=timer_top}
 C {lab_pin.sym} 2100 1300 0 0 {name=l162 sig_type=std_logic lab=WIN_N}
-C {lab_pin.sym} 2140 1270 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 1270 0 1 {name=l163 sig_type=std_logic lab=timer_src}
 C {lab_pin.sym} 2140 1300 0 1 {name=l164 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2640 1300 0 0 {name=RT w=0.5e-6 l=350e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2640 1270 0 1 {name=l165 sig_type=std_logic lab=timer_top}
@@ -250,6 +250,35 @@ C {lab_pin.sym} 2660 1590 0 1 {name=l179 sig_type=std_logic lab=reset_n}
 C {lab_pin.sym} 2620 1620 0 0 {name=l180 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 2660 1650 0 1 {name=l181 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2660 1620 0 1 {name=l182 sig_type=std_logic lab=VSS}
+T {reset holds b at OUT} -40 2400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 2500 0 0 {name=MP23 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 2530 0 1 {name=l183 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 20 2500 0 0 {name=l184 sig_type=std_logic lab=RST_N}
+C {lab_pin.sym} 60 2470 0 1 {name=l185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 2500 0 1 {name=l186 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 2500 0 0 {name=MN24 w=0.3u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2470 0 1 {name=l187 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 540 2500 0 0 {name=l188 sig_type=std_logic lab=RST_N}
+C {lab_pin.sym} 580 2530 0 1 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 2500 0 1 {name=l190 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 2500 0 0 {name=MP24 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2530 0 1 {name=l191 sig_type=std_logic lab=winn_top}
+C {lab_pin.sym} 1060 2500 0 0 {name=l192 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1100 2470 0 1 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1100 2500 0 1 {name=l194 sig_type=std_logic lab=VDD}
+T {third device of the weak WIN_N pull-up} 1150 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2500 0 0 {name=MN25 w=0.3u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2470 0 1 {name=l195 sig_type=std_logic lab=WIN_N}
+C {lab_pin.sym} 1580 2500 0 0 {name=l196 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1620 2530 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2500 0 1 {name=l198 sig_type=std_logic lab=VSS}
+T {WIN_N low in reset keeps MPT on, so b follows OUT to VDD} 1670 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 2500 0 0 {name=MP25 w=1.2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 2530 0 1 {name=l199 sig_type=std_logic lab=timer_src}
+C {lab_pin.sym} 2100 2500 0 0 {name=l200 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2140 2470 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 2500 0 1 {name=l202 sig_type=std_logic lab=VDD}
+T {cuts the timer crowbar while WIN_N is held low} 2190 2480 0 0 0.2 0.2 {}
 C {ipin.sym} 1400 -400 0 0 {name=p1 lab=PULSE}
 C {ipin.sym} 1520 -400 0 0 {name=p2 lab=EXP}
 C {opin.sym} 1640 -400 0 0 {name=p3 lab=WIN}
@@ -258,3 +287,4 @@ C {opin.sym} 1880 -400 0 0 {name=p5 lab=CRST}
 C {iopin.sym} 2000 -400 0 0 {name=p6 lab=VG}
 C {iopin.sym} 2120 -400 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 2240 -400 0 0 {name=p8 lab=VSS}
+C {ipin.sym} 2360 -400 0 0 {name=p9 lab=RST_N}

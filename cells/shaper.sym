@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -60 60 60 {}
+B 4 -60 -60 60 77.5 {}
 T {@symname} -50 -90 0 0 0.25 0.25 {}
-T {@name} -50 65 0 0 0.2 0.2 {}
+T {@name} -50 82.5 0 0 0.2 0.2 {}
 L 4 -80 -40 -60 -40 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=PULSE dir=in}
 T {PULSE} -55 -46 0 0 0.2 0.2 {}
@@ -34,3 +34,6 @@ T {VDD} -55 14 0 0 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=VSS dir=inout}
 T {VSS} -55 34 0 0 0.2 0.2 {}
+L 4 -80 57.5 -60 57.5 {}
+B 5 -82.5 55 -77.5 60 {name=RST_N dir=in}
+T {RST_N} -55 51.5 0 0 0.2 0.2 {}

@@ -127,6 +127,7 @@ def measure(out, col, transfer, read_counts=READ_COUNTS):
         "inl_lsb":       abs(worst(read_inl)),
         "read_gain":     (read[-1 - read_counts] - read[-1]) / out_swing,
         "col_step_mv":   -read_lsb * 1e3,
+        "first_step_pct": 100 * out_dnl[0],
         "dnl_out_lsb":   abs(worst(out_dnl)),
         "inl_out_lsb":   abs(worst(out_inl)),
         "dnl_track_lsb": abs(worst(track_dnl)),

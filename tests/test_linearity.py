@@ -57,6 +57,17 @@ def test_double_step_is_one_lsb_of_dnl():
     assert inl[100] == pytest.approx(101 * 256 / 257 - 100)
 
 
+def test_first_step_against_the_mean():
+    # A first step 1.5 times the rest; the endpoint LSB is 256.5/256 of a step.
+    levels = staircase()
+    levels[1:] = [value - 0.002 for value in levels[1:]]
+    figures = linearity.measure(levels, levels, linear())
+    assert figures["first_step_pct"] == pytest.approx(100 * (1.5 * 256 / 256.5 - 1))
+    small = staircase()
+    small[1:] = [value + 0.002 for value in small[1:]]
+    assert linearity.measure(small, small, linear())["first_step_pct"] == pytest.approx(100 * (0.5 * 256 / 255.5 - 1))
+
+
 def test_bow_gives_known_inl():
     # Quadratic bow of 2 mV at mid-scale on a 4 mV step: INL 0.5 LSB.
     counts = 256
