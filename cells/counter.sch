@@ -45,14 +45,6 @@ C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C model=cap_cmim w=25.8u l=25.8u 
 C {lab_pin.sym} 1600 -130 0 1 {name=l23 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1600 -70 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {1.0 pF integration capacitor} 1670 -120 0 0 0.2 0.2 {}
-C {capa.sym} 1080 60 0 0 {name=Cwb value=0.5f m=1}
-C {lab_pin.sym} 1080 30 0 1 {name=l25 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1080 90 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1150 40 0 0 0.2 0.2 {}
-C {capa.sym} 1600 60 0 0 {name=Cwc value=0.5f m=1}
-C {lab_pin.sym} 1600 30 0 1 {name=l27 sig_type=std_logic lab=c}
-C {lab_pin.sym} 1600 90 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1670 40 0 0 0.2 0.2 {}
 C {ipin.sym} 1400 -400 0 0 {name=p1 lab=WIN}
 C {ipin.sym} 1520 -400 0 0 {name=p2 lab=WIN_N}
 C {ipin.sym} 1640 -400 0 0 {name=p3 lab=CRST}

@@ -178,35 +178,6 @@ C {lab_pin.sym} 3780 -570 0 0 {name=l110 lab=done}
 C {lab_pin.sym} 3820 -540 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 3820 -570 0 1 {name=l112 lab=VSS}
 T {minimum} 3910 -590 0 0 0.2 0.2 {}
-T {estimated wire loads} 4710 -990 0 0 0.3 0.3 {}
-C {devices/capa.sym} 4750 -900 0 0 {name=Cw1 value=0.5f m=1}
-C {lab_pin.sym} 4750 -930 0 1 {name=l113 lab=sense}
-C {lab_pin.sym} 4750 -870 0 1 {name=l114 lab=VSS}
-T {estimated wire load} 4810 -910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4750 -790 0 0 {name=Cw2 value=0.5f m=1}
-C {lab_pin.sym} 4750 -820 0 1 {name=l115 lab=arm}
-C {lab_pin.sym} 4750 -760 0 1 {name=l116 lab=VSS}
-T {estimated wire load} 4810 -800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4750 -680 0 0 {name=Cw3 value=0.5f m=1}
-C {lab_pin.sym} 4750 -710 0 1 {name=l117 lab=start_n}
-C {lab_pin.sym} 4750 -650 0 1 {name=l118 lab=VSS}
-T {estimated wire load} 4810 -690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4750 -570 0 0 {name=Cw4 value=0.5f m=1}
-C {lab_pin.sym} 4750 -600 0 1 {name=l119 lab=delay1}
-C {lab_pin.sym} 4750 -540 0 1 {name=l120 lab=VSS}
-T {estimated wire load} 4810 -580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4750 -460 0 0 {name=Cw5 value=0.5f m=1}
-C {lab_pin.sym} 4750 -490 0 1 {name=l121 lab=hold_n}
-C {lab_pin.sym} 4750 -430 0 1 {name=l122 lab=VSS}
-T {estimated wire load} 4810 -470 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4750 -350 0 0 {name=Cw6 value=0.5f m=1}
-C {lab_pin.sym} 4750 -380 0 1 {name=l123 lab=done}
-C {lab_pin.sym} 4750 -320 0 1 {name=l124 lab=VSS}
-T {estimated wire load} 4810 -360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4750 -240 0 0 {name=Cw7 value=0.5f m=1}
-C {lab_pin.sym} 4750 -270 0 1 {name=l125 lab=recharge}
-C {lab_pin.sym} 4750 -210 0 1 {name=l126 lab=VSS}
-T {estimated wire load} 4810 -250 0 0 0.2 0.2 {}
 T {The recharge request stays asserted while the anode is high after each pulse, so the line fires another fixed-width pulse every hold-off until the anode is down. A photon during the recharge pulse can only delay the re-arm.} -40 40 0 0 0.25 0.25 {}
 T {The request also holds itself while recharge is high, so a PULSE that falls early never cuts the pulse short.} -40 80 0 0 0.25 0.25 {}
 C {iopin.sym} -40 -1080 0 0 {name=p1 lab=ANODE}
