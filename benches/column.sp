@@ -17,8 +17,8 @@ IREPA     VDDA         IREPA      20u
 IBNA      VDDA         IBNA       10u
 XCOLA     IREPA IBNA VGA VCA COLA VDDA VSS   column
 CCOLA     COLA         VSS        2p
-XLINEGA   VGA  vga_far  line
-XLINECA   VCA  vca_far  line
+XLINEGA   VGA  vga1 vga2 vga3 vga_far  line
+XLINECA   VCA  vca1 vca2 vca3 vca_far  line
 
 XA1       ANODEA1 RSTA1 SELA1 EXPA1 vga_far vca_far COLA VDDA VSS   pixel
 RRSTA1    rst_source  RSTA1     1k
@@ -57,8 +57,8 @@ IREPB     VDDB         IREPB      20u
 IBNB      VDDB         IBNB       10u
 XCOLB     IREPB IBNB VGB VCB COLB VDDB VSS   column
 CCOLB     COLB         VSS        2p
-XLINEGB   VGB  vgb_far  line
-XLINECB   VCB  vcb_far  line
+XLINEGB   VGB  vgb1 vgb2 vgb3 vgb_far  line
+XLINECB   VCB  vcb1 vcb2 vcb3 vcb_far  line
 
 XB1       ANODEB1 RSTB1 SELB1 EXPB1 vgb_far vcb_far COLB VDDB VSS   pixel
 RRSTB1    rst_source  RSTB1     1k

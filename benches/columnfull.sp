@@ -19,8 +19,8 @@ IREPB     VDDB         IREPB      20u
 IBNB      VDDB         IBNB       10u
 XCOLB     IREPB IBNB VGB VCB COLB VDDB VSS   column
 CCOLB     COLB         VSS        2p
-XLINEGB   VGB  vgb_far  line
-XLINECB   VCB  vcb_far  line
+XLINEGB   VGB  vgb1 vgb2 vgb3 vgb_far  line
+XLINECB   VCB  vcb1 vcb2 vcb3 vcb_far  line
 
 XB1       ANODEB1 RSTB1 SELB1 EXPB1 vgb_far vcb_far COLB VDDB VSS   pixel
 RRSTB1    rst_source  RSTB1     1k
@@ -42,17 +42,17 @@ CCOLC     COLC         VSS        2p
 * One real pixel sits at the far end. The other 63 fire at the same instant,
 * so they draw copies of its VG and VC currents: 16 at each of the first
 * three taps and 15 beside it.
-XLINEGC   VGC  vgc_far  line
-XLINECC   VCC  vcc_far  line
+XLINEGC   VGC  vgc1 vgc2 vgc3 vgc_far  line
+XLINECC   VCC  vcc1 vcc2 vcc3 vcc_far  line
 VMEASG    vgc_far    vg_pixel   0
 VMEASC    vcc_far    vc_pixel   0
-FVG1      xlinegc.tap1  VSS  VMEASG  16
-FVG2      xlinegc.tap2  VSS  VMEASG  16
-FVG3      xlinegc.tap3  VSS  VMEASG  16
+FVG1      vgc1          VSS  VMEASG  16
+FVG2      vgc2          VSS  VMEASG  16
+FVG3      vgc3          VSS  VMEASG  16
 FVG4      vgc_far       VSS  VMEASG  15
-FVC1      xlinecc.tap1  VSS  VMEASC  16
-FVC2      xlinecc.tap2  VSS  VMEASC  16
-FVC3      xlinecc.tap3  VSS  VMEASC  16
+FVC1      vcc1          VSS  VMEASC  16
+FVC2      vcc2          VSS  VMEASC  16
+FVC3      vcc3          VSS  VMEASC  16
 FVC4      vcc_far       VSS  VMEASC  15
 
 XC1       ANODEC1 RSTC1 SELC1 EXPC1 vg_pixel vc_pixel COLC VDDC VSS   pixel

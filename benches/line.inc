@@ -6,9 +6,9 @@
 * 16 pitches, each ending where its 16 pixels tap the line.
 .param rsection = {16 * 32 / 3 * 0.0145}
 
-.subckt line NEAR FAR
-R1   NEAR  tap1  {rsection}
-R2   tap1  tap2  {rsection}
-R3   tap2  tap3  {rsection}
-R4   tap3  FAR   {rsection}
+.subckt line NEAR TAP1 TAP2 TAP3 FAR
+R1   NEAR  TAP1  {rsection}
+R2   TAP1  TAP2  {rsection}
+R3   TAP2  TAP3  {rsection}
+R4   TAP3  FAR   {rsection}
 .ends line

@@ -3,6 +3,6 @@
 *------------------------------------------------------------------------------
 
 .subckt column IREP IBN VG VC COL VDD VSS
-Xreplica   IREP VG VC VDD VSS    replica
+Xreplica   IREP VG VC VDD VSS VG VC    replica
 Xcolload   COL IBN VSS           colload
 .ends column

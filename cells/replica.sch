@@ -63,29 +63,20 @@ T {same current density as MPD, so VG sits at GT} 360 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MPP w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l40 sig_type=std_logic lab=XG}
-C {lab_pin.sym} 620 530 0 1 {name=l41 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 620 530 0 1 {name=l41 sig_type=std_logic lab=VGD}
 C {lab_pin.sym} 620 500 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {narrow so XG stays low enough to keep MPS saturated} 660 480 0 0 0.2 0.2 {}
+T {narrow so XG stays low enough to keep MPS saturated; its drain VGD meets the VG line at the column, so the loop can be broken there} 660 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 340 0 0 {name=RZG w=0.5u l=30u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 900 310 0 0 {name=l43 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 900 370 0 0 {name=l44 sig_type=std_logic lab=ZG}
 T {zero of the VG loop, phase margin above 65 degrees at every corner} 960 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CZG w=80u l=80u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CZG1 w=56.6u l=56.6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 900 470 0 0 {name=l45 sig_type=std_logic lab=ZG}
 C {lab_pin.sym} 900 530 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1100 500 0 0 {name=CVG1 w=70u l=70u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1100 470 0 0 {name=l47 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1100 530 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1220 500 0 0 {name=CVG2 w=70u l=70u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 0 {name=l49 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1220 530 0 0 {name=l50 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1340 500 0 0 {name=CVG3 w=70u l=70u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1340 470 0 0 {name=l51 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1340 530 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1460 500 0 0 {name=CVG4 w=70u l=70u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1460 470 0 0 {name=l53 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1460 530 0 0 {name=l54 sig_type=std_logic lab=VDD}
-T {about 29 pF, holds VG while the WIN drivers of the column switch} 1100 580 0 0 0.2 0.2 {}
+T {about 7 pF; Cp on VG and the WIN precharge leave little for it to hold} 1100 580 0 0 0.2 0.2 {}
 T {VC one copy Vgs below VG} -40 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 820 0 0 {name=MNC w=5u l=1u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 790 0 1 {name=l55 sig_type=std_logic lab=XC}
@@ -96,9 +87,9 @@ T {five fingers of 1u/1u like MNT at 8 uA each, so Vod is large against the drai
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 820 0 0 {name=MPF w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 790 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 820 0 0 {name=l60 sig_type=std_logic lab=XC}
-C {lab_pin.sym} 320 850 0 1 {name=l61 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 320 850 0 1 {name=l61 sig_type=std_logic lab=VCD}
 C {lab_pin.sym} 320 820 0 1 {name=l62 sig_type=std_logic lab=VDD}
-T {feeds VC, backs off as pixels return charge} 360 800 0 0 0.2 0.2 {}
+T {feeds VC through VCD, backs off as pixels return charge} 360 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 660 0 0 {name=RZC w=0.5u l=86u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 600 630 0 0 {name=l63 sig_type=std_logic lab=XC}
 C {lab_pin.sym} 600 690 0 0 {name=l64 sig_type=std_logic lab=ZC}
@@ -109,12 +100,15 @@ C {lab_pin.sym} 600 850 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 800 820 0 0 {name=CVC1 w=70u l=70u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 800 790 0 0 {name=l67 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 800 850 0 0 {name=l68 sig_type=std_logic lab=VC}
-C {sg13g2_pr/cap_cmim.sym} 920 820 0 0 {name=CVC2 w=70u l=70u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 920 790 0 0 {name=l69 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 920 850 0 0 {name=l70 sig_type=std_logic lab=VC}
-T {about 15 pF from VC to VG, so VC moves with VG} 800 900 0 0 0.2 0.2 {}
+T {about 7 pF from VC to VG, so VC moves with VG} 800 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CZG2 w=56.6u l=56.6u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=l69 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 1000 530 0 0 {name=l70 sig_type=std_logic lab=VDD}
+T {two halves, each under the kit's largest MIM} 900 590 0 0 0.2 0.2 {}
 C {ipin.sym} -40 -300 0 0 {name=p1 lab=IREP}
 C {opin.sym} 80 -300 0 0 {name=p2 lab=VG}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=VC}
 C {iopin.sym} 320 -300 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 440 -300 0 0 {name=p5 lab=VSS}
+C {opin.sym} 560 -300 0 0 {name=p6 lab=VGD}
+C {opin.sym} 680 -300 0 0 {name=p7 lab=VCD}

@@ -25,3 +25,9 @@ T {VDD} -55 14 0 0 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37 -77.5 42 {name=VSS dir=inout}
 T {VSS} -55 34 0 0 0.2 0.2 {}
+L 4 60 18 80 18 {}
+B 5 77.5 15.5 82.5 20.5 {name=VGD dir=out}
+T {VGD} 55 12 0 1 0.2 0.2 {}
+L 4 60 35.5 80 35.5 {}
+B 5 77.5 33 82.5 38 {name=VCD dir=out}
+T {VCD} 55 29.5 0 1 0.2 0.2 {}

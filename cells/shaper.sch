@@ -206,12 +206,12 @@ C {lab_pin.sym} 1620 1430 0 1 {name=l149 sig_type=std_logic lab=win_req_stack}
 C {lab_pin.sym} 1580 1460 0 0 {name=l150 sig_type=std_logic lab=win_n_inv}
 C {lab_pin.sym} 1620 1490 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1460 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1620 0 0 {name=MP20 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1620 0 0 {name=MP20 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1650 0 1 {name=l153 sig_type=std_logic lab=WIN}
-C {lab_pin.sym} 1060 1620 0 0 {name=l154 sig_type=std_logic lab=win_req_n}
+C {lab_pin.sym} 1060 1620 0 0 {name=l154 sig_type=std_logic lab=win_late_n}
 C {lab_pin.sym} 1100 1590 0 1 {name=l155 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1100 1620 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {source at VG and well at VDD, so it is off with its gate at VDD} 1150 1600 0 0 0.2 0.2 {}
+T {tops WIN up to VG after the precharge; source at VG and well at VDD, so it is off with its gate at VDD} 1150 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1620 0 0 {name=MN20 w=0.6u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1590 0 1 {name=l157 sig_type=std_logic lab=WIN}
 C {lab_pin.sym} 1580 1620 0 0 {name=l158 sig_type=std_logic lab=win_req_n}
@@ -279,6 +279,44 @@ C {lab_pin.sym} 2100 2500 0 0 {name=l200 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2140 2470 0 1 {name=l201 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2140 2500 0 1 {name=l202 sig_type=std_logic lab=VDD}
 T {cuts the timer crowbar while WIN_N is held low} 2190 2480 0 0 0.2 0.2 {}
+T {WIN precharge from VDD} -40 2700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 2800 0 0 {name=MP26 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 2830 0 1 {name=l203 sig_type=std_logic lab=win_req}
+C {lab_pin.sym} 20 2800 0 0 {name=l204 sig_type=std_logic lab=win_req_n}
+C {lab_pin.sym} 60 2770 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 2800 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 2800 0 0 {name=MN26 w=0.3u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2770 0 1 {name=l207 sig_type=std_logic lab=win_req}
+C {lab_pin.sym} 540 2800 0 0 {name=l208 sig_type=std_logic lab=win_req_n}
+C {lab_pin.sym} 580 2830 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 2800 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2800 0 0 {name=MN27 w=4u l=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2770 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 2800 0 0 {name=l212 sig_type=std_logic lab=win_req}
+C {lab_pin.sym} 1100 2830 0 1 {name=l213 sig_type=std_logic lab=WIN}
+C {lab_pin.sym} 1100 2800 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {source follower lifts WIN to about VDD - Vth from VDD, so the column draws only the rest from VG} 1150 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2800 0 0 {name=MP27 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2830 0 1 {name=l215 sig_type=std_logic lab=win_late_n}
+C {lab_pin.sym} 1580 2800 0 0 {name=l216 sig_type=std_logic lab=win_req}
+C {lab_pin.sym} 1620 2770 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 2800 0 1 {name=l218 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 2800 0 0 {name=MP28 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 2830 0 1 {name=l219 sig_type=std_logic lab=win_late_n}
+C {lab_pin.sym} 2100 2800 0 0 {name=l220 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2140 2770 0 1 {name=l221 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 2800 0 1 {name=l222 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 2960 0 0 {name=MN28 w=0.4u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 2930 0 1 {name=l223 sig_type=std_logic lab=win_late_n}
+C {lab_pin.sym} 20 2960 0 0 {name=l224 sig_type=std_logic lab=win_req}
+C {lab_pin.sym} 60 2990 0 1 {name=l225 sig_type=std_logic lab=late_stack}
+C {lab_pin.sym} 60 2960 0 1 {name=l226 sig_type=std_logic lab=VSS}
+T {NAND of win_req and q: MP20 turns on after the precharge and off as soon as q falls} 110 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 2960 0 0 {name=MN29 w=0.4u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2930 0 1 {name=l227 sig_type=std_logic lab=late_stack}
+C {lab_pin.sym} 540 2960 0 0 {name=l228 sig_type=std_logic lab=q}
+C {lab_pin.sym} 580 2990 0 1 {name=l229 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 2960 0 1 {name=l230 sig_type=std_logic lab=VSS}
 C {ipin.sym} 1400 -400 0 0 {name=p1 lab=PULSE}
 C {ipin.sym} 1520 -400 0 0 {name=p2 lab=EXP}
 C {opin.sym} 1640 -400 0 0 {name=p3 lab=WIN}
