@@ -69,14 +69,8 @@ T {narrow so XG stays low enough to keep MPS saturated; its drain VGD meets the 
 C {sg13g2_pr/rppd.sym} 900 340 0 0 {name=RZG w=0.5u l=30u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 900 310 0 0 {name=l43 sig_type=std_logic lab=XG}
 C {lab_pin.sym} 900 370 0 0 {name=l44 sig_type=std_logic lab=ZG}
-T {zero of the VG loop, phase margin above 65 degrees at every corner} 960 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CZG1 w=56.6u l=56.6u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 900 470 0 0 {name=l45 sig_type=std_logic lab=ZG}
-C {lab_pin.sym} 900 530 0 0 {name=l46 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1100 500 0 0 {name=CVG1 w=70u l=70u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1100 470 0 0 {name=l47 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1100 530 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {about 7 pF; Cp on VG and the WIN precharge leave little for it to hold} 1100 580 0 0 0.2 0.2 {}
+T {zero of the VG loop} 960 320 0 0 0.2 0.2 {}
+T {CVG1 to CVG7, about 7 pF; Cp on VG and the WIN precharge leave little for it to hold} 1700 680 0 0 0.2 0.2 {}
 T {VC one copy Vgs below VG} -40 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 820 0 0 {name=MNC w=5u l=1u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 790 0 1 {name=l55 sig_type=std_logic lab=XC}
@@ -93,18 +87,87 @@ T {feeds VC through VCD, backs off as pixels return charge} 360 800 0 0 0.2 0.2 
 C {sg13g2_pr/rppd.sym} 600 660 0 0 {name=RZC w=0.5u l=86u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 600 630 0 0 {name=l63 sig_type=std_logic lab=XC}
 C {lab_pin.sym} 600 690 0 0 {name=l64 sig_type=std_logic lab=ZC}
-T {zero of the VC loop, phase margin above 85 degrees} 660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 820 0 0 {name=CZC w=45u l=45u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 790 0 0 {name=l65 sig_type=std_logic lab=ZC}
-C {lab_pin.sym} 600 850 0 0 {name=l66 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 820 0 0 {name=CVC1 w=70u l=70u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 800 790 0 0 {name=l67 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 800 850 0 0 {name=l68 sig_type=std_logic lab=VC}
-T {about 7 pF from VC to VG, so VC moves with VG} 800 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CZG2 w=56.6u l=56.6u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 0 {name=l69 sig_type=std_logic lab=ZG}
-C {lab_pin.sym} 1000 530 0 0 {name=l70 sig_type=std_logic lab=VDD}
-T {two halves, each under the kit's largest MIM} 900 590 0 0 0.2 0.2 {}
+T {zero of the VC loop} 660 640 0 0 0.2 0.2 {}
+T {CVC1 to CVC7, about 7 pF from VC to VG, so VC moves with VG} 1700 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 500 0 0 {name=CZG1 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1700 470 0 0 {name=l71 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 1700 530 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1780 500 0 0 {name=CZG2 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1780 470 0 0 {name=l73 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 1780 530 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1860 500 0 0 {name=CZG3 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1860 470 0 0 {name=l75 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 1860 530 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1940 500 0 0 {name=CZG4 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1940 470 0 0 {name=l77 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 1940 530 0 0 {name=l78 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2020 500 0 0 {name=CZG5 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 0 {name=l79 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 2020 530 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2100 500 0 0 {name=CZG6 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 470 0 0 {name=l81 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 2100 530 0 0 {name=l82 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2180 500 0 0 {name=CZG7 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2180 470 0 0 {name=l83 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 2180 530 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2260 500 0 0 {name=CZG8 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2260 470 0 0 {name=l85 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 2260 530 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2340 500 0 0 {name=CZG9 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2340 470 0 0 {name=l87 sig_type=std_logic lab=ZG}
+C {lab_pin.sym} 2340 530 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1700 620 0 0 {name=CVG1 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1700 590 0 0 {name=l89 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1700 650 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1780 620 0 0 {name=CVG2 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1780 590 0 0 {name=l91 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1780 650 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1860 620 0 0 {name=CVG3 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1860 590 0 0 {name=l93 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1860 650 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1940 620 0 0 {name=CVG4 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1940 590 0 0 {name=l95 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1940 650 0 0 {name=l96 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2020 620 0 0 {name=CVG5 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2020 590 0 0 {name=l97 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2020 650 0 0 {name=l98 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2100 620 0 0 {name=CVG6 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 590 0 0 {name=l99 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2100 650 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2180 620 0 0 {name=CVG7 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2180 590 0 0 {name=l101 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2180 650 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1700 820 0 0 {name=CZC1 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1700 790 0 0 {name=l103 sig_type=std_logic lab=ZC}
+C {lab_pin.sym} 1700 850 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1780 820 0 0 {name=CZC2 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1780 790 0 0 {name=l105 sig_type=std_logic lab=ZC}
+C {lab_pin.sym} 1780 850 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1860 820 0 0 {name=CZC3 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1860 790 0 0 {name=l107 sig_type=std_logic lab=ZC}
+C {lab_pin.sym} 1860 850 0 0 {name=l108 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1700 940 0 0 {name=CVC1 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1700 910 0 0 {name=l109 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1700 970 0 0 {name=l110 sig_type=std_logic lab=VC}
+C {sg13g2_pr/cap_cmim.sym} 1780 940 0 0 {name=CVC2 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1780 910 0 0 {name=l111 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1780 970 0 0 {name=l112 sig_type=std_logic lab=VC}
+C {sg13g2_pr/cap_cmim.sym} 1860 940 0 0 {name=CVC3 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1860 910 0 0 {name=l113 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1860 970 0 0 {name=l114 sig_type=std_logic lab=VC}
+C {sg13g2_pr/cap_cmim.sym} 1940 940 0 0 {name=CVC4 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1940 910 0 0 {name=l115 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1940 970 0 0 {name=l116 sig_type=std_logic lab=VC}
+C {sg13g2_pr/cap_cmim.sym} 2020 940 0 0 {name=CVC5 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2020 910 0 0 {name=l117 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2020 970 0 0 {name=l118 sig_type=std_logic lab=VC}
+C {sg13g2_pr/cap_cmim.sym} 2100 940 0 0 {name=CVC6 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 910 0 0 {name=l119 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2100 970 0 0 {name=l120 sig_type=std_logic lab=VC}
+C {sg13g2_pr/cap_cmim.sym} 2180 940 0 0 {name=CVC7 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2180 910 0 0 {name=l121 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2180 970 0 0 {name=l122 sig_type=std_logic lab=VC}
+T {MIMs are split into 26 um x 27 um pieces so the replica fits the 32 um column pitch} 1700 400 0 0 0.2 0.2 {}
 C {ipin.sym} -40 -300 0 0 {name=p1 lab=IREP}
 C {opin.sym} 80 -300 0 0 {name=p2 lab=VG}
 C {opin.sym} 200 -300 0 0 {name=p3 lab=VC}
