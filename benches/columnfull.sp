@@ -8,6 +8,11 @@ moscount columnfull
 
 .param period = 20n
 
+* A large shunt on every node lets the operating point of two columns settle
+* nodes that only leakage holds (b, the row-select source); 1 Tohm draws a
+* few pA, far below anything the step depends on.
+.option rshunt=1e12
+
 VGROUND   VSS         0          0
 VHV       hv_source   0          {15.5 + vex}
 

@@ -72,11 +72,12 @@ C {lab_pin.sym} 1620 250 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 220 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {EXP low blocks a new window only} 1670 200 0 0 0.2 0.2 {}
 T {window latch} 2040 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -100 0 0 {name=MP7 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -100 0 0 {name=MP7 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 -70 0 1 {name=l49 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2100 -100 0 0 {name=l50 sig_type=std_logic lab=set_n}
 C {lab_pin.sym} 2140 -130 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2140 -100 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {wide, so a 0.6 ns set pulse flips the latch against the wiring on q} 2190 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -100 0 0 {name=MP8 w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 -70 0 1 {name=l53 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2620 -100 0 0 {name=l54 sig_type=std_logic lab=q_n}
@@ -223,10 +224,10 @@ C {lab_pin.sym} 2140 1330 0 1 {name=l161 sig_type=std_logic lab=timer_top}
 C {lab_pin.sym} 2100 1300 0 0 {name=l162 sig_type=std_logic lab=WIN_N}
 C {lab_pin.sym} 2140 1270 0 1 {name=l163 sig_type=std_logic lab=timer_src}
 C {lab_pin.sym} 2140 1300 0 1 {name=l164 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 2640 1300 0 0 {name=RT w=0.5e-6 l=350e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2640 1300 0 0 {name=RT w=0.5e-6 l=196e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2640 1270 0 1 {name=l165 sig_type=std_logic lab=timer_top}
 C {lab_pin.sym} 2640 1330 0 1 {name=l166 sig_type=std_logic lab=timer}
-T {its own capacitance to the substrate sets tw, rppd spreads 10 percent with a small temperature coefficient} 2710 1280 0 0 0.2 0.2 {}
+T {with the wiring on timer and timer_top it sets tw near 3.7 ns after extraction; rppd spreads 10 percent with a small temperature coefficient} 2710 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2120 1460 0 0 {name=MN21 w=0.4u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 1430 0 1 {name=l167 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 2100 1460 0 0 {name=l168 sig_type=std_logic lab=q_n}

@@ -12,7 +12,7 @@ set rail0    2.0
 set pitch    0.42
 set track0   [expr {$rail0 - 0.21}]
 set internal {weak mid_p set_mid1 set_mid2 mid_r q_stack qn_stack crst_stack
-              armed_stack winn_stack winn_top win_req_stack}
+              armed_stack winn_stack winn_top win_req_stack late_stack}
 
 drc off
 load pixel -force
@@ -105,13 +105,15 @@ proc chain {row kind x w items} {
 #--- wiring --------------------------------------------------------------------
 proc track_y {t} { return [expr {$::track0 + $::pitch * $t}] }
 
-# Every pin of the net in one half row drops to Metal3 track t.
-# Short stubs run on away from the gates, short tracks grow about their
-# centre, both to the minimum metal area.
+# The pins of the net in one half row between x1 and x2 drop to Metal3
+# track t, so a net may take two tracks in one half row. Short stubs run on
+# away from the gates, short tracks grow about their centre, both to the
+# minimum metal area.
 proc wire {net row kind t x1 x2} {
   set y [track_y $t]
   foreach pin $::pins($row,$kind,$net) {
     lassign $pin px py
+    if {$px < $x1 - 0.2 || $px > $x2 + 0.2} continue
     set lo [expr {min($py, $y)}]; set hi [expr {max($py, $y)}]
     set short [expr {0.4 - ($hi - $lo)}]
     if {$short > 0} {
@@ -152,6 +154,7 @@ set rows {
   {1.0 0.4 1.2}
   {1.0 0.6 1.0}
 }
+# Row 4 reserves 1 um of pmos height for 0.5 um devices; its tracks rely on it.
 set y $rail0
 set rails [list [list VDD $y]]
 set k 0
@@ -246,15 +249,18 @@ chain 3 p 10.55 0.3 {VDD {SMP13 0.5 q_n} armed_stack {SMP14 0.5 CRST} armed}
 chain 3 p 12.86 1.2 {VDD {SMP25 0.5 rst} timer_src}
 chain 3 p 14.29 0.4 {timer_src {SMP21 0.5 WIN_N} timer_top}
 # row 4
-chain 4 p  3.62 1 {VG {SMP20 0.5 win_req_n} WIN}
+chain 4 p  3.62 0.5 {VG {SMP20 0.5 win_late_n} WIN}
 chain 4 p  5.05 0.3 {win_req_n {SMP18 0.5 q} VDD {SMP19 0.5 win_n_inv} win_req_n}
 chain 4 p  7.36 0.3 {VDD {SMP17 0.5 WIN_N} win_n_inv}
 chain 4 p  8.79 0.3 {WIN_N {SMP16 0.5 WIN} winn_stack {SMP15 0.5 armed} winn_top {SMP24 0.5 rst} VDD}
+chain 4 p 11.98 0.3 {win_req {SMP26 0.5 win_req_n} VDD {SMP27 0.5 win_req} win_late_n {SMP28 0.5 q} VDD}
 chain 4 n  3.00 0.6 {VSS {SMN20 0.6 win_req_n} WIN}
 chain 4 n  4.53 0.4 {win_req_n {SMN18 0.6 q} win_req_stack {SMN19 0.6 win_n_inv} VSS}
 chain 4 n  7.04 0.3 {VSS {SMN17 0.6 WIN_N} win_n_inv}
 chain 4 n  8.57 0.3 {WIN_N {SMN16 0.6 WIN} VSS {SMN25 0.6 rst} WIN_N}
 chain 4 n 11.08 0.4 {VSS {SMN15 0.6 armed} WIN_N}
+chain 4 n 12.61 0.3 {win_req {SMN26 0.6 win_req_n} VSS}
+chain 4 n 14.14 0.4 {VSS {SMN29 0.6 q} late_stack {SMN28 0.6 win_req} win_late_n}
 
 #--- row wiring ----------------------------------------------------------------
 wire recharge      0 n  8   5.41  12.13
@@ -332,17 +338,27 @@ wire rst           4 n 53  10.19  10.87
 wire q             4 n 53   4.99   5.17
 wire win_n_inv     4 n 53   6.15   8.17
 wire armed         4 n 53  11.72  12.55
+wire win_req_n     4 n 53  13.08  13.48
+wire q             4 n 53  14.78  15.02
 wire WIN_N         4 n 54   7.68  18.90
 wire win_req_n     4 n 54   3.64   4.68
 wire WIN           4 n 55   4.13  13.10
+wire win_req       4 n 57   5.10  14.60
+wire win_req_n     4 p 46   4.57  13.08
+wire q             4 p 47   4.99  15.02
+wire win_late_n    4 p 48   4.21  16.25
 wire VG            4 p 49   3.77   5.50
 wire win_n_inv     4 p 49   6.52   8.56
+wire win_req       4 p 49  12.13  15.76
 wire WIN           4 p 50   4.65   9.38
 wire armed         4 p 50  10.26  12.55
 wire WIN_N         4 p 51   7.95  11.71
-wire win_req_n     4 p 51   4.21   6.96
 wire rst           4 p 52  10.87  12.13
-wire q             4 p 52   4.99   6.04
+
+# The last two nmos pins drop on Metal2 straight to p tracks, so that no
+# track or jumper of theirs runs up under c.
+wire win_req       4 n 49  15.76  15.76
+wire win_late_n    4 n 48  16.25  16.25
 
 jumper ANODE           8.77  6 10
 jumper CRST           11.08 38 42
@@ -370,9 +386,10 @@ jumper hold_n         13.60 21 24
 jumper pulse_inv       4.36 28 31
 jumper pulse_late      6.67 28 30
 jumper pulse_late_n    8.98 27 33
-jumper q               4.99 52 53
+jumper q               4.99 47 53
 jumper q               6.04 37 42
-jumper q               6.04 42 52
+jumper q               6.04 42 47
+jumper q              15.02 47 53
 jumper q_n             8.98 36 40
 jumper recharge        5.41  6  8
 jumper recharge       12.13  8 17
@@ -397,10 +414,29 @@ jumper timer_top      15.28 37 42
 jumper win_n_inv       7.30 49 53
 jumper win_n_inv       8.56 41 49
 jumper win_n_inv       9.61 39 41
-jumper win_req_n       4.57 51 54
+jumper win_req        14.60 49 57
+jumper win_req_n       4.57 46 54
+jumper win_req_n      13.08 46 53
 
 # The SPAD lands on ANODE's Metal4 jumper
 mark ANODE m4 8.77 [expr {([track_y 6] + [track_y 10]) / 2.0}] 1
+
+#--- WIN precharge -------------------------------------------------------------
+# MN27 sits alone above the top VSS rail, WIN in the middle. Its drains meet
+# over the gates and take VDD from the row 3 rail on Metal2; the gate bar
+# drops to win_req on track 57.
+device SMN27 n 4.13 27.85 2.0 0.6 2 down
+rect m1 3.07 28.70 3.23 29.20
+rect m1 5.03 28.70 5.19 29.20
+rect m1 3.07 29.00 5.19 29.20
+via 1 3.15 27.2
+via 1 3.15 $rail(3,VDD)
+rect m2 3.045 $rail(3,VDD) 3.255 27.2
+via 1 4.13 27.2
+rect m2 4.025 24.8 4.235 27.2
+via 1 5.1 26.63
+via 2 5.1 [track_y 57]
+rect m2 4.995 [track_y 57] 5.205 26.63
 
 # MPW1 holds its gate at VSS through the rail above row 0
 set y [expr {$edge(0,p) + 0.245}]
