@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 LEAVES   := quench shaper counter follower colload replica
@@ -14,7 +15,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LEAF_NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout test signoff check clean
+.PHONY: all netlists layout test signoff check crossings pictures clean
 
 all: netlists layout
 
@@ -60,6 +61,34 @@ signoff: netlists layout
 	echo "=== signoff/pending"; cat signoff/pending; exit $$status
 
 check: netlists test signoff
+
+#--- crossings, outside CI -----------------------------------------------------
+# The shortest bench of each block at every crossing of the ranges, on the
+# drawn cells; the window sweep reaches an inner node, so it runs on the
+# schematic. Every run is kept, failures too, and the summary collects the
+# first line of each.
+CROSS_CORNERS := ss_cold_3v0 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6 tt_3v0 tt_3v6 ss_cold_bcs ff_hot_wcs
+CROSS_BENCHES := linearity deadtime rearm window secondstep stability loopgain powerup
+CROSSDIR      := build/crossings
+JOBS          ?= 4
+
+crossings: netlists layout
+	@mkdir -p $(CROSSDIR)
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  echo "signoff sim crossings/crossings.toml $$bench --corner $$corner --out $(CROSSDIR)/$$bench.$$corner > $(CROSSDIR)/$$bench.$$corner.log 2>&1"; \
+	done; done > $(CROSSDIR)/jobs
+	@for corner in $(CROSS_CORNERS); do \
+	  echo "signoff sim crossings/crossings.toml windowsweep --corner $$corner --schematic --out $(CROSSDIR)/windowsweep.$$corner > $(CROSSDIR)/windowsweep.$$corner.log 2>&1"; \
+	done >> $(CROSSDIR)/jobs
+	@xargs -P $(JOBS) -I{} sh -c '{}' < $(CROSSDIR)/jobs || true
+	@for log in $(CROSSDIR)/*.log; do head -n 2 $$log; done > $(CROSSDIR)/summary.txt
+	@cat $(CROSSDIR)/summary.txt
+
+#--- layout pictures ---------------------------------------------------------------
+pictures: layout
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/picture.py $$cell doc/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -8,11 +8,6 @@ moscount columnfull
 
 .param period = 20n
 
-* A large shunt on every node lets the operating point of two columns settle
-* nodes that only leakage holds (b, the row-select source); 1 Tohm draws a
-* few pA, far below anything the step depends on.
-.option rshunt=1e12
-
 VGROUND   VSS         0          0
 VHV       hv_source   0          {15.5 + vex}
 
@@ -82,8 +77,9 @@ VTRIG     TRIG  0  PULSE(0 1 100n 50p 50p 0.2n {period} 8)
 set num_threads=1
 save v(xb1.out) v(xc1.out)
 
-*--- 8 counts at each period ---------------------------------------------------------
-* OUT is read 1 ns before the first photon and 1 ns before the ninth slot.
+*--- each of 8 windows at each period ----------------------------------------------------
+* OUT is read 1 ns before each photon and 1 ns before the ninth slot. The
+* figure is the worst single window, because the first of a burst loses most.
 set failed = 0
 let worst_pct = 0
 foreach slot 20 200
@@ -91,26 +87,29 @@ foreach slot 20 200
   reset
   let stop_time = (100 + 8 * $slot) * 1n
   tran 0.1n $&stop_time 0 0.2n
-  let end_time = stop_time - 1n
-  let first_b1 = 1e99
-  let last_b1 = 1e99
-  let first_c1 = 1e99
-  let last_c1 = 1e99
-  meas tran first_b1 find v(xb1.out) at=99n
-  meas tran last_b1  find v(xb1.out) at=$&end_time
-  meas tran first_c1 find v(xc1.out) at=99n
-  meas tran last_c1  find v(xc1.out) at=$&end_time
-  if max(max(first_b1, last_b1), max(first_c1, last_c1)) > 1e98
-    set failed = 1
-  else
-    let step_single_mv = (first_b1 - last_b1) / 8 * 1000
-    let step_full_mv = (first_c1 - last_c1) / 8 * 1000
-    let shift_pct = 100 * (step_full_mv / step_single_mv - 1)
-    let worst_pct = max(worst_pct, abs(shift_pct))
-    echo "step_single_{$slot}ns_mv = $&step_single_mv"
-    echo "step_full_{$slot}ns_mv = $&step_full_mv"
-    echo "step_shift64_{$slot}ns_pct = $&shift_pct"
+  let mean_pct = 0
+  let window = 0
+  while window < 8
+    let before = (99 + window * $slot) * 1n
+    let after = before + $slot * 1n
+    let b_before = 1e99
+    let b_after = 1e99
+    let c_before = 1e99
+    let c_after = 1e99
+    meas tran b_before find v(xb1.out) at=$&before
+    meas tran b_after  find v(xb1.out) at=$&after
+    meas tran c_before find v(xc1.out) at=$&before
+    meas tran c_after  find v(xc1.out) at=$&after
+    if max(max(b_before, b_after), max(c_before, c_after)) > 1e98
+      set failed = 1
+    else
+      let shift_pct = 100 * ((c_before - c_after) / (b_before - b_after) - 1)
+      let worst_pct = max(worst_pct, abs(shift_pct))
+      let mean_pct = mean_pct + shift_pct / 8
+    end
+    let window = window + 1
   end
+  echo "step_shift64_{$slot}ns_mean_pct = $&mean_pct"
   destroy all
 end
 

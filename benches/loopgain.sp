@@ -9,10 +9,6 @@ moscount loopgain
 * VC break
 .param vg_volts = 0  vg_amps = 0  vc_volts = 0  vc_amps = 0
 
-* A large shunt on every node lets the operating point settle nodes that
-* only leakage holds in an idle pixel (b, the row-select source).
-.option rshunt=1e12
-
 *--- supplies -------------------------------------------------------------------
 VSUPPLY   vdd_source  0          {vdd}
 RSUPPLY   vdd_source  VDD        0.5

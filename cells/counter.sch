@@ -30,21 +30,15 @@ C {lab_pin.sym} 540 60 0 0 {name=l14 sig_type=std_logic lab=CRST}
 C {lab_pin.sym} 580 90 0 1 {name=l15 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 580 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {settles c to 0.1 percent of Vod within 2 ns after CRST rises} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 220 0 0 {name=MND w=0.3u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 190 0 1 {name=l17 sig_type=std_logic lab=c}
-C {lab_pin.sym} 20 220 0 0 {name=l18 sig_type=std_logic lab=WIN_N}
-C {lab_pin.sym} 60 250 0 1 {name=l19 sig_type=std_logic lab=c}
-C {lab_pin.sym} 60 220 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {dummy on WIN_N, with MNR it cancels the share of the overlap charge of MNT that follows VG} 110 200 0 0 0.2 0.2 {}
 T {capacitors} 1000 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 -100 0 0 {name=Cp model=cap_cmim w=1.95u l=1.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 -100 0 0 {name=Cp model=cap_cmim w=2.6u l=1.73u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -130 0 1 {name=l21 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1080 -70 0 1 {name=l22 sig_type=std_logic lab=VG}
-T {about 6 fF to VG, so its share of the step follows VG - VC before the window and not VG sagging inside it} 1150 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+T {about 7 fF to VG, flat to fit beside C; its share of the step follows VG - VC before the window and not VG sagging inside it} 1150 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C model=cap_cmim w=23.7u l=23.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l23 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1600 -70 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {1.0 pF integration capacitor} 1670 -120 0 0 0.2 0.2 {}
+T {0.85 pF integration capacitor; with the drawn wiring on c it sets the step near 3.6 mV} 1670 -120 0 0 0.2 0.2 {}
 C {ipin.sym} 1400 -400 0 0 {name=p1 lab=WIN}
 C {ipin.sym} 1520 -400 0 0 {name=p2 lab=WIN_N}
 C {ipin.sym} 1640 -400 0 0 {name=p3 lab=CRST}

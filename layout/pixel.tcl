@@ -2,8 +2,9 @@
 # pixel.tcl  SPAD pixel tile for a column of 64, IHP SG13G2
 #------------------------------------------------------------------------------
 
-# Cp, side of the square MIM (um)
-set cp_side 1.95
+# Cp, width and length of the MIM (um); flat so its island fits the strip
+set cp_w 2.6
+set cp_l 1.73
 
 #--- tile --------------------------------------------------------------------
 set tile_w   32.0
@@ -242,8 +243,8 @@ chain 3 n  8.02 0.3 {CRST {SMN11 0.6 q} VSS {SMN12 0.6 win_n_inv} CRST}
 chain 3 n 10.53 0.3 {armed {SMN13 0.6 q_n} VSS {SMN14 0.6 CRST} armed}
 chain 3 n 13.04 0.3 {timer_top {SMN23 0.6 q_n} VSS}
 chain 3 n 14.57 0.4 {VSS {SMN21 0.6 q_n} timer}
-chain 3 p  3.62 0.3 {q {SMP7 0.5 set_n} VDD {SMP8 0.5 q_n} q}
-chain 3 p  5.93 0.3 {q_n {SMP9 0.5 q} VDD {SMP10 0.5 reset_n} q_n}
+chain 3 p  3.62 1   {q {SMP7 0.5 set_n} VDD}
+chain 3 p  5.05 0.3 {q {SMP8 0.5 q_n} VDD {SMP9 0.5 q} q_n {SMP10 0.5 reset_n} VDD}
 chain 3 p  8.24 0.4 {VDD {SMP11 0.5 q} crst_stack {SMP12 0.5 win_n_inv} CRST}
 chain 3 p 10.55 0.3 {VDD {SMP13 0.5 q_n} armed_stack {SMP14 0.5 CRST} armed}
 chain 3 p 12.86 1.2 {VDD {SMP25 0.5 rst} timer_src}
@@ -291,11 +292,11 @@ wire done          1 p 20  10.58  16.12
 wire done_n        1 p 21  14.84  14.86
 wire hold_n        1 p 21  10.03  13.60
 wire delay1        1 p 22   3.77   9.59
-wire timer         2 n 30  14.65  20.05
+wire timer         2 n 30  14.65  18.85
 wire EXP           2 n 30   9.48  10.03
 wire pulse_late    2 n 30   6.01   7.50
 wire RST_N         2 n 31  12.97  12.97
-wire set_n         2 n 31   7.51  11.93
+wire set_n         2 n 31  10.45  11.93
 wire pulse_inv     2 n 31   3.15   5.52
 wire rst           2 n 32  12.55  13.46
 wire PULSE         2 n 32   4.09  11.44
@@ -307,7 +308,7 @@ wire reset_n       2 p 26  14.01  15.07
 wire EXP           2 p 27  10.03  18.92
 wire pulse_late_n  2 p 27   7.46   9.33
 wire RST_N         2 p 28  11.64  20.74
-wire set_n         2 p 28   8.01  10.45
+wire set_n         2 p 28   7.60  10.45
 wire pulse_inv     2 p 28   3.77   5.34
 wire pulse_late    2 p 28   6.03   7.02
 wire timer         2 p 29  13.32  14.65
@@ -315,23 +316,22 @@ wire rst           2 p 29  12.08  12.55
 wire PULSE         2 p 29   4.21   8.45
 wire done          2 p 29  16.12  16.69
 wire q_n           3 n 36   4.62  15.21
-wire timer_top     3 n 37  13.19  19.50
-wire q             3 n 37   3.15   8.66
+wire timer_top     3 n 37  13.19  26.00
 wire armed         3 n 37  10.66  12.64
 wire timer         3 n 38  15.70  15.70
 wire CRST          3 n 38   8.17  12.15
 wire reset_n       3 n 38   7.09   7.13
-wire set_n         3 n 39   3.64   7.51
+wire set_n         3 n 39   3.64   7.60
 wire win_n_inv     3 n 39   9.61   9.64
 wire rst           3 p 40  12.13  13.45
-wire q_n           3 p 40   5.09  11.14
-wire WIN_N         3 p 41  11.71  14.88
+wire q_n           3 p 40   6.60   6.96
+wire WIN_N         3 p 41  14.10  14.88
 wire set_n         3 p 41   4.15   4.21
 wire reset_n       3 p 41   7.09   7.40
 wire win_n_inv     3 p 41   8.56   9.71
 wire CRST          3 p 42  10.15  13.52
 wire timer_top     3 p 42  15.28  15.32
-wire q             3 p 42   3.77   8.83
+wire q             3 p 42   3.15   8.83
 wire armed         3 p 43  10.66  12.46
 wire timer_src     3 p 43  13.89  14.44
 wire rst           4 n 53  10.19  10.87
@@ -342,10 +342,11 @@ wire win_req_n     4 n 53  13.08  13.48
 wire q             4 n 53  14.78  15.02
 wire WIN_N         4 n 54   7.68  18.90
 wire win_req_n     4 n 54   3.64   4.68
-wire WIN           4 n 55   4.13  13.10
+wire WIN           4 n 55   4.13   9.50
 wire win_req       4 n 57   5.10  14.60
-wire win_req_n     4 p 46   4.57  13.08
-wire q             4 p 47   4.99  15.02
+wire win_req_n     4 p 44   3.90  12.30
+wire win_req_n     4 p 45  12.55  13.08
+wire q             4 p 46   4.99  15.02
 wire win_late_n    4 p 48   4.21  16.25
 wire VG            4 p 49   3.77   5.50
 wire win_n_inv     4 p 49   6.52   8.56
@@ -368,7 +369,6 @@ jumper PULSE           5.83  9 29
 jumper PULSE           7.09 29 32
 jumper RST_N          12.97 28 31
 jumper WIN             7.72 50 55
-jumper WIN_N          11.71 41 51
 jumper WIN_N          11.71 51 54
 jumper anode_n         7.72  5 11
 jumper arm            15.28  5  9
@@ -386,11 +386,10 @@ jumper hold_n         13.60 21 24
 jumper pulse_inv       4.36 28 31
 jumper pulse_late      6.67 28 30
 jumper pulse_late_n    8.98 27 33
-jumper q               4.99 47 53
-jumper q               6.04 37 42
-jumper q               6.04 42 47
-jumper q              15.02 47 53
-jumper q_n             8.98 36 40
+jumper q               4.99 46 53
+jumper q               6.04 42 46
+jumper q              15.02 46 53
+jumper q_n             6.60 36 40
 jumper recharge        5.41  6  8
 jumper recharge       12.13  8 17
 jumper recharge       17.17 17 26
@@ -403,7 +402,7 @@ jumper rst            12.55 29 32
 jumper rst            12.55 32 40
 jumper sense          14.86  6 10
 jumper set_n           4.15 39 41
-jumper set_n           7.51 31 39
+jumper set_n           7.60 28 39
 jumper set_n          10.45 28 31
 jumper start_n         4.15 10 18
 jumper start_n         4.15 18 20
@@ -415,8 +414,20 @@ jumper win_n_inv       7.30 49 53
 jumper win_n_inv       8.56 41 49
 jumper win_n_inv       9.61 39 41
 jumper win_req        14.60 49 57
-jumper win_req_n       4.57 46 54
-jumper win_req_n      13.08 46 53
+jumper win_req_n       3.90 44 54
+jumper win_req_n      12.55 44 45
+jumper win_req_n      13.08 45 53
+
+# Latch gates meet across the row 3 gap on Metal1 and the drain of SMN7
+# rises on Metal2, so that q needs no nmos track beside q_n.
+rect m1 6.22 18.00 6.46 18.85
+rect m1 8.62 18.00 8.87 18.85
+rect m1 5.53 17.70 5.69 18.80
+rect m1 11.05 18.00 11.26 18.85
+set y [expr {$edge(3,n) - 0.15}]
+via 1 3.15 $y
+rect m2 3.045 [expr {$y - 0.15}] 3.255 [expr {[track_y 42] + 0.15}]
+via 2 3.15 [track_y 42]
 
 # The SPAD lands on ANODE's Metal4 jumper
 mark ANODE m4 8.77 [expr {([track_y 6] + [track_y 10]) / 2.0}] 1
@@ -445,34 +456,35 @@ via 1 15.7 $rail(0,VSS)
 rect m2 15.595 $y 15.805 $rail(0,VSS)
 
 #--- timing resistor -----------------------------------------------------------
-# RT is 14 pieces of 25 um in series; the pieces sit 0.18 um apart.
-set rt_x 22.4
+# RT is 14 pieces of 14 um in series; the pieces sit 0.18 um apart. It stands
+# right of the rows, clear of the thick-oxide marker, with both ends on top.
+set rt_x 18.6
 set rt_y 0.6
 box values $rt_x $rt_y $rt_x $rt_y
-magic::gencell sg13g2::rppd RT w 0.5 l 25 nx 14 bar 0 guard 0 vias 0 res_spacing 0.18 doports 0
+magic::gencell sg13g2::rppd RT w 0.5 l 14 nx 14 bar 0 guard 0 vias 0 res_spacing 0.18 doports 0
 set rt_low  [expr {$rt_y + 0.15}]
-set rt_high [expr {$rt_y + 25.71}]
+set rt_high [expr {$rt_y + 14.71}]
 for {set i 0} {$i < 13} {incr i} {
   set xa [expr {$rt_x + 0.25 + 0.68 * $i}]
-  set yl [expr {$i % 2 ? $rt_low : $rt_high}]
+  set yl [expr {$i % 2 ? $rt_high : $rt_low}]
   rect m1 [expr {$xa - 0.23}] [expr {$yl - 0.145}] [expr {$xa + 0.68 + 0.23}] [expr {$yl + 0.145}]
 }
-property MASKHINTS_EXTBLOCK "[expr {$rt_x - 0.18}] [expr {$rt_y - 0.18}] [expr {$rt_x + 9.52}] [expr {$rt_y + 26.04}]"
+property MASKHINTS_EXTBLOCK "[expr {$rt_x - 0.18}] [expr {$rt_y - 0.18}] [expr {$rt_x + 9.52}] [expr {$rt_y + 15.04}]"
 
-# timer at the first piece, timer_top at the last, both down to Metal4 risers
+# timer at the first piece, up from track 30
 set x [expr {$rt_x + 0.25}]
-rect m1 [expr {$x - 0.23}] [expr {$rt_low - 0.15}] [expr {$x + 0.23}] [expr {$rt_low + 0.15}]
-via 1 $x $rt_low
-rect m2 19.945 [expr {$rt_low - 0.105}] $x [expr {$rt_low + 0.105}]
-rect m2 19.945 [expr {$rt_low - 0.105}] 20.155 1.85
-stack 2 4 20.05 1.85 v
+rect m1 [expr {$x - 0.23}] [expr {$rt_high - 0.15}] [expr {$x + 0.23}] [expr {$rt_high + 0.15}]
+via 1 $x $rt_high
+rect m2 [expr {$x - 0.105}] [track_y 30] [expr {$x + 0.105}] $rt_high
+via 2 $x [track_y 30]
+
+# timer_top at the last piece, down from track 37 under the COL line
 set x [expr {$rt_x + 0.25 + 0.68 * 13}]
-rect m1 [expr {$x - 0.23}] [expr {$rt_low - 0.15}] [expr {$x + 0.23}] [expr {$rt_low + 0.15}]
-via 1 $x $rt_low
-rect m2 [expr {$x - 0.105}] 0.145 [expr {$x + 0.105}] $rt_low
-rect m2 19.395 0.145 $x 0.355
-rect m2 19.395 0.145 19.605 1.85
-stack 2 4 19.5 1.85 v
+rect m1 [expr {$x - 0.23}] [expr {$rt_high - 0.15}] [expr {$x + 0.23}] [expr {$rt_high + 0.15}]
+via 1 $x $rt_high
+rect m2 [expr {$x - 0.105}] $rt_high [expr {$x + 0.105}] [expr {[track_y 37] + 0.105}]
+rect m2 26.0 [expr {[track_y 37] - 0.105}] [expr {$x + 0.105}] [expr {[track_y 37] + 0.105}]
+via 2 26.0 [track_y 37]
 
 #--- row lines -----------------------------------------------------------------
 rect m4 0 0.2 $tile_w 0.45
@@ -494,11 +506,10 @@ via 3 18.92 1.85
 riser 18.92 27 1.85
 riser 20.74 28 1.85
 riser 20.74 28 26.945
-riser 20.05 30 1.85
-riser 19.50 37 1.85
 riser  5.50 49 28.975
-riser 13.10 55 26.875
-riser 14.10 54 29.5
+riser  9.50 55 26.875
+riser 14.10 41 29.5
+via 3 14.10 [track_y 54]
 riser 18.90 54 26.945
 riser 13.52 42 29.83
 
@@ -529,7 +540,6 @@ rect m1 21.05 $rail(4,VDD) 21.21 22.8
 # MNT has its gates below, tied by poly, so that c leaves upwards and crosses
 # no gate wire; b runs underneath on Metal1.
 device MNT   n 16.14 27.57 1.0 1.0 2 down 0
-device MND   n 15.65 28.76 0.3 0.6 1 up
 device MNR   n 17.18 29.11 1.0 0.6 1 up
 device MPT   p 19.61 26.55 0.3 0.5 1 up
 device MPRST p 20.74 26.55 0.3 1.0 1 up
@@ -541,7 +551,7 @@ rect m1 14.63 26.15 14.79 27.2
 rect m1 17.49 26.15 17.65 27.2
 rect m1 19.04 26.15 19.30 26.55
 
-# c: middle of MNT, both sides of MND, MNR, up to the Cp stack
+# c: middle of MNT, MNR, up to the Cp stack
 rect m1 15.08 28.68 16.77 28.84
 via 1 16.14 27.57
 via 1 16.14 28.76
@@ -549,13 +559,8 @@ rect m2 16.035 27.42 16.245 29.125
 
 # WIN, WIN_N and CRST gates to their risers
 via 1 15.45 26.875
-rect m2 13.1 26.77 15.45 26.98
-stack 2 4 13.1 26.875 v
-via 1 15.65 29.13
-rect m2 15.545 28.98 15.755 29.68
-via 2 15.65 29.5
-rect m3 13.95 29.395 15.8 29.605
-via 3 14.1 29.5
+rect m2 9.5 26.77 15.45 26.98
+stack 2 4 9.5 26.875 v
 rect m1 13.4 29.75 17.18 29.91
 stack 1 4 13.52 29.83 v
 rect m1 18.75 26.84 19.84 27.05
@@ -588,21 +593,22 @@ rect m2 19.945 23.87 20.155 27.85
 stack 2 5 20.05 27.7
 
 #--- capacitors ----------------------------------------------------------------
-# C: 1 pF over the transistors, bottom plate VSS on Metal5, top plate OUT
+# C: 0.85 pF over the transistors, bottom plate VSS on Metal5, top plate OUT
 box values 2.5 0.12 2.5 0.12
-magic::gencell sg13g2::cap_cmim C w 25.8 l 25.8 doports 0
+magic::gencell sg13g2::cap_cmim C w 23.7 l 23.7 doports 0
 rect m5 0.3 0.12 31.7 27.12
 foreach y {3.0 10.0 20.0} { stack 3 5 1.6 $y }
-rect m6 19.23 26.0 20.87 28.33
+rect m6 19.23 23.9 20.87 28.33
 rect via5 19.74 27.39 20.36 28.01
 
 # Cp: its own Metal5 island on VG beside C, top plate c; the island's right
 # edge stays put so that the c landing keeps its place.
-set cp_x [expr {15.55 - 0.6 - $cp_side / 2.0}]
+set cp_x [expr {15.55 - 0.6 - $cp_w / 2.0}]
 set cp_y 28.975
-set half [expr {$cp_side / 2.0 + 0.6}]
-box values [expr {$cp_x - $half}] [expr {$cp_y - $half}] [expr {$cp_x - $half}] [expr {$cp_y - $half}]
-magic::gencell sg13g2::cap_cmim Cp w $cp_side l $cp_side lmin $cp_side wmin $cp_side doports 0
+set half_w [expr {$cp_w / 2.0 + 0.6}]
+set half_l [expr {$cp_l / 2.0 + 0.6}]
+box values [expr {$cp_x - $half_w}] [expr {$cp_y - $half_l}] [expr {$cp_x - $half_w}] [expr {$cp_y - $half_l}]
+magic::gencell sg13g2::cap_cmim Cp w $cp_w l $cp_l lmin $cp_l wmin $cp_w doports 0
 rect m6 $cp_x [expr {$cp_y - 0.82}] 16.77 [expr {$cp_y + 0.82}]
 rect via5 15.83 [expr {$cp_y - 0.31}] 16.45 [expr {$cp_y + 0.31}]
 stack 2 5 16.14 $cp_y
@@ -646,7 +652,7 @@ mark OUT m2 20.05 25.0
 mark xcounter_b m1 16.0 26.23
 mark xcounter_c m2 16.14 28.2
 
-property MASKHINTS_THKOX "0.6 1.2 22.0 30.35"
+property MASKHINTS_THKOX "0.6 1.2 18.2 30.35 18.2 16.0 22.0 30.35"
 property FIXED_BBOX "0 0 $tile_w $tile_h"
 
 gds write pixel
