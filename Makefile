@@ -85,10 +85,12 @@ crossings: netlists layout
 	@cat $(CROSSDIR)/summary.txt
 
 #--- layout pictures ---------------------------------------------------------------
+# The replica is 22 times taller than wide, so its picture shows the
+# transistors under the lowest MIM pieces.
 pictures: layout
-	@for cell in $(DRAWN); do \
-	  $(PYTHON_EXE) layout/picture.py $$cell doc/$$cell.png || exit 1; \
-	done
+	$(PYTHON_EXE) layout/picture.py pixel doc/pixel.png
+	$(PYTHON_EXE) layout/picture.py colload doc/colload.png
+	$(PYTHON_EXE) layout/picture.py replica doc/replica.png --window 0 455 32 675
 
 clean:
 	rm -rf build

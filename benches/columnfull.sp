@@ -8,6 +8,12 @@ moscount columnfull
 
 .param period = 20n
 
+* Two drawn columns at slow_cold find no operating point with the
+* configuration's 1 Tohm shunt; 10 Gohm settles them. It leaks about 0.6 mV
+* from OUT over the run, the same in both columns, which the comparison
+* cancels.
+.option rshunt=1e10
+
 VGROUND   VSS         0          0
 VHV       hv_source   0          {15.5 + vex}
 

@@ -2,6 +2,9 @@ moscount linearity
 *------------------------------------------------------------------------------
 * linearity.sp  256 counts at a 20 ns period, sampled
 *------------------------------------------------------------------------------
+* The bench's own follower is the schematic leaf, because the drawn pixel
+* is one flat cell.
+.include ../build/netlist/follower.spice
 .include rig.inc
 
 XDUT      ANODE RST_N SEL EXP VG VC COL VDD VSS   pixel

@@ -45,18 +45,25 @@ REXP      exp_source  EXP    1k
 VSEL      sel_source  0  0
 RSEL      sel_source  SEL    1k
 
-*--- photon after the ramp ----------------------------------------------------------
-VTRIG     TRIG  0  PWL(0 0  1.3u 0  1.30005u 1  1.30025u 1  1.3003u 0)
+*--- five photons after the ramp, 20 ns apart -------------------------------------
+VTRIG     TRIG  0  PWL(0 0
++                  1.3u   0  1.30005u 1  1.30025u 1  1.3003u 0
++                  1.32u  0  1.32005u 1  1.32025u 1  1.3203u 0
++                  1.34u  0  1.34005u 1  1.34025u 1  1.3403u 0
++                  1.36u  0  1.36005u 1  1.36025u 1  1.3603u 0
++                  1.38u  0  1.38005u 1  1.38025u 1  1.3803u 0)
 
-* The photon corners are breakpoints, so steps are fine there and grow to
-* tmax during the ramp.
-.tran 0.1n 1.32u 0 2n
+* The photon corners are breakpoints, so steps are fine there.
+.tran 0.1n 1.4u 0 0.25n
 
 .control
 set num_threads=1
-save v(ANODE) v(xdut.pulse) v(vex_level) v(vdd_level)
+save v(ANODE) v(xdut.pulse) v(vex_level) v(vdd_level) v(xdut.out) v(VG) v(VC)
 
 set armed_count = 0
+set failed = 0
+let first_err_pct = 0
+let drift_mv = 0
 foreach state 0 1
   alterparam start_quenched = $state
   reset
@@ -75,6 +82,32 @@ foreach state 0 1
     let count = $armed_count + 1
     set armed_count = "$&count"
   end
+
+*--- first count and settled levels ----------------------------------------------------
+* The steady step is the mean of the third to fifth counts.
+  let out0 = 1e99
+  let out1 = 1e99
+  let out2 = 1e99
+  let out5 = 1e99
+  let vg_first = 1e99
+  let vg_last = 1e99
+  let vc_first = 1e99
+  let vc_last = 1e99
+  meas tran out0 find v(xdut.out) at=1.299u
+  meas tran out1 find v(xdut.out) at=1.319u
+  meas tran out2 find v(xdut.out) at=1.339u
+  meas tran out5 find v(xdut.out) at=1.399u
+  meas tran vg_first find v(VG) at=1.299u
+  meas tran vg_last  find v(VG) at=1.399u
+  meas tran vc_first find v(VC) at=1.299u
+  meas tran vc_last  find v(VC) at=1.399u
+  if max(max(max(out0, out1), max(out2, out5)), max(max(vg_first, vg_last), max(vc_first, vc_last))) > 1e98
+    set failed = 1
+  else
+    let steady = (out2 - out5) / 3
+    let first_err_pct = max(first_err_pct, 100 * abs((out0 - out1) / steady - 1))
+    let drift_mv = max(drift_mv, 1000 * max(abs(vg_last - vg_first), abs(vc_last - vc_first)))
+  end
   destroy all
 end
 
@@ -82,6 +115,12 @@ if $armed_count = 2
   echo "armed = 1"
 else
   echo "armed = 0"
+end
+if $failed = 0
+  echo "first_count_err_pct = $&first_err_pct"
+  echo "bias_drift_mv = $&drift_mv"
+else
+  echo "powerup: an OUT or bias sample failed, no first-count figure printed"
 end
 .endc
 .end

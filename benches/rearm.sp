@@ -27,7 +27,7 @@ VTRIG     TRIG  0  PWL(0 0
 
 * The photon corners are breakpoints, so steps are fine there and grow to
 * tmax in the holds.
-.tran 10p 60n 0 0.2n
+.tran 10p 68n 0 0.2n
 
 .control
 set num_threads=1
@@ -69,7 +69,7 @@ while $point <= $point_count
   let out_end = 1e99
   meas tran out_start find v(xdut.out) at=11.9n
   meas tran out_held  find v(xdut.out) at=51.9n
-  meas tran out_end   find v(xdut.out) at=59.9n
+  meas tran out_end   find v(xdut.out) at=67.9n
   if max(max(out_start, out_held), out_end) > 1e98
     set failed_measure = 1
   else

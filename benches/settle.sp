@@ -2,6 +2,9 @@ moscount settle
 *------------------------------------------------------------------------------
 * settle.sp  Column settling 1 us after row select
 *------------------------------------------------------------------------------
+* The bench's own follower is the schematic leaf, because the drawn pixel
+* is one flat cell.
+.include ../build/netlist/follower.spice
 .include rig.inc
 
 XDUT      ANODE RST_N SEL EXP VG VC COL VDD VSS   pixel

@@ -4,11 +4,13 @@ moscount design failures
 1 Scope
 -------
 
-Each design failure met while the pixel and its column were brought up at
-the typical corner is noted below with its cause and its fix. All were seen
-in schematic simulations with the kit's models on 2026-12-23, in the
-project's benches run one at a time with ``signoff sim`` or in block decks
-outside the repository. Figures from block decks cannot be repeated from the
+Each design failure met while the pixel and its column were brought up is
+noted below with its cause and its fix. All were seen on 2026-12-23 with the
+kit's models, in the project's benches run one at a time with ``signoff
+sim`` or in block decks outside the repository. Sections 2 to 5 were seen on
+the schematic. Section 6 holds the failures met on the drawn and extracted
+cells and in the column drive, where each figure says whether it is
+schematic or extracted. Figures from block decks cannot be repeated from the
 repository and are marked so where they matter.
 
 2 Quench
@@ -91,11 +93,13 @@ The failures of the shaper and the counter are listed in the following table.
      - Node b floats while OUT is reset, so it keeps the level of the last
        window before the reset (or of power-up). The first window then
        charges b from OUT.
-     - Not fixed. A reset pmos on b (MPRB, gate RST_N) was tried and
-       removed, because its gate kicked the floating b about 0.14 V above
-       VDD + 0.2 V when RST_N rose (own row ``b_margin`` at −140 mV). The
-       fix that is planned holds MPT on while RST_N is low, so b is reset
-       through MPT and released by MPT's own turn-off.
+     - A reset pmos on b (MPRB, gate RST_N) was tried and removed, because
+       its gate kicked the floating b about 0.14 V above VDD + 0.2 V when
+       RST_N rose (own row ``b_margin`` at −140 mV). The shaper now holds
+       WIN_N low while RST_N is low, so MPT keeps b at OUT through reset and
+       releases it by its own turn-off, as after every window. The first
+       count at slow_cold came to 0.58% above the mean (DNL 0.016 LSB,
+       ``signoff sim`` linearity, schematic).
    * - INL at the column was 1.77 LSB at tt against the 1.5 LSB limit, with
        the step 5.4% smaller at the bottom of the range than at the top.
      - MNT's drain moves with OUT, and its drain-induced threshold shift
@@ -104,9 +108,14 @@ The failures of the shaper and the counter are listed in the following table.
        only brought the drop to 4.6%.
      - Five copy fingers at 8 µA each raise Vod, and Cp shrinks to
        1.75 µm × 1.75 µm to keep the step near 3.5 mV. The drop over 1 V of
-       OUT fell to about 2.3% in block decks. The linearity bench then gave INL
-of 0.91, 0.93 and 1.13 LSB at tt, slow_cold and fast_hot (CI run of
-2026-12-23).
+              OUT fell to about 2.3% in block decks. The linearity bench then gave
+       INL of 0.91, 0.93 and 1.13 LSB at tt, slow_cold and fast_hot (CI run
+       of 2026-12-23, commit babf02e, schematic).
+   * - Holding WIN_N low in reset lengthened the window from 3.38 to
+       3.97 ns (tt, schematic).
+     - The timer's pull-up gained a series pmos (MP25) that cuts its
+       crowbar current in reset.
+     - MP25 widened to 1.2 µm (3.59 ns).
 
 4 Column
 --------
@@ -180,3 +189,74 @@ The failures of the testbenches are listed in the following table.
        larger.
      - Node b carries no charge from an earlier window.
      - A conditioning photon comes first.
+
+6 Column drive and drawn cells
+------------------------------
+
+The failures met while the column drive was changed and the cells were
+drawn are listed in the following table. The three attempts at the column
+row ``column_full`` are the first three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Attempt 1. A WIN precharge from VDD (an nmos follower gated by
+       win_req) cut the charge that one WIN edge draws from VG only from
+       27 to 25 fC, and a column firing at once still lost 4.0% of its
+       step (tt, 21 Ω line, block deck, schematic).
+     - The VG pmos turned on together with the follower and took most of
+       the charge, and most of WIN's charge lies above VDD − Vth.
+     - The precharge was kept and sequenced in attempt 3.
+   * - Attempt 2. Cp returned to VG made the loss +6.1% with the Metal4
+       column lines of 211 Ω (tt, block deck, schematic), against +3.1%
+       with Cp on VSS.
+     - With Cp on VG the step follows VG − VC before the window, which
+       the far end of a resistive line does not hold when 64 MNR
+       switches open at once.
+     - VG and VC run on TopMetal2, 3 µm wide, about 10 Ω end to end. The
+       loss fell to +0.1% at tt and +0.1% at fast_hot (block deck,
+       schematic).
+   * - Attempt 3. Shrinking the replica's decoupling from about 44 pF to
+       14 pF brought the loss back to −2.0% at tt (schematic).
+     - WIN's charge of 27 fC a pixel still moved VG within the window.
+     - A NAND of win_req and q delays MP20 until the VDD precharge has
+       lifted WIN, so the charge from VG fell to 16 fC (tt, block deck);
+       the column row was then met on the schematic (columnfull bench).
+   * - The replica's 80 µm × 80 µm zero capacitor broke the kit's largest
+       MIM (rule MIM.g).
+     - Sized before the rule was checked.
+     - Every replica MIM is split into 26 µm × 27 µm pieces that also fit
+       the 32 µm column pitch.
+   * - Operating points failed: the column benches at tt and slow_cold,
+       any bench on the extracted replica, and tt at 3.0 V.
+     - Nodes that only leakage holds in an idle pixel (b, the row-select
+       source, the latches) and the replica's loops left gmin and source
+       stepping without a solution.
+     - ``rshunt=1e12`` in every configuration. It draws at most 3.6 pA
+       from OUT, below the pixel's own leakage at 105 °C.
+   * - The extracted pixel did not count (tt, extracted): the window latch
+       did not set.
+     - The drawn wiring put 15 fF on q, and a 0.6 ns set pulse through a
+       0.3 µm MP7 could not flip it.
+     - MP7 widened to 1 µm and q's tracks shortened to 10 fF.
+   * - The extracted window was 6 ns long (tt, extracted).
+     - About 9 fF of wiring on each end of the timer resistor.
+     - RT shortened from 350 to 196 µm and its wiring cut to 4 fF an end
+       (3.0 ns at tt, extracted).
+   * - The extracted step over 32 counts was 4.41 mV at tt and 5.25 mV at
+       fast_hot, above the 4.5 mV that 256 counts allow.
+     - Wiring coupled c to WIN_N (0.24 fF) and CRST (0.12 fF), both full
+       swing before the transfer, and the dummy MND added a large junction
+       on c. Together they overcompensated MNT's overlap.
+     - MND removed. The step then moved by 0.24% from 3.0 to 3.6 V at tt
+       (block deck on the extracted pixel). C shrank to 23.7 µm × 23.7 µm
+       (0.85 pF) and Cp became a flat 2.6 µm × 1.73 µm MIM.
+   * - A larger Cp did not fit beside C: a 2.12 µm square broke M5.b, and
+       wider flat ones broke TM1.b against VC's via stack.
+     - The strip above C is 3.6 µm tall and holds the VG and VC stacks.
+     - The step was raised with a smaller C instead.
+

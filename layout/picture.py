@@ -28,6 +28,8 @@ def main():
     parser.add_argument("cell")
     parser.add_argument("output")
     parser.add_argument("--size", type=int, default=440, help="longer side in pixels")
+    parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
+                        help="draw only this part of the cell (um)")
     args = parser.parse_args()
 
     gds = ROOT / "build" / "layout" / f"{args.cell}.gds"
@@ -53,6 +55,8 @@ def main():
     view.max_hier()
 
     box = top.dbbox()
+    if args.window:
+        box = db.DBox(*args.window)
     scale = args.size / max(box.width(), box.height())
     width, height = max(1, round(box.width() * scale)), max(1, round(box.height() * scale))
     view.save_image_with_options(args.output, width, height, 0, 1, 0, box, False)
