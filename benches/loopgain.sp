@@ -9,6 +9,11 @@ moscount loopgain
 * VC break
 .param vg_volts = 0  vg_amps = 0  vc_volts = 0  vc_amps = 0
 
+* The drawn replica at slow_cold finds no operating point with the
+* configuration's 1 Tohm shunt; 10 Gohm settles it and is nothing at the
+* loops' frequencies.
+.option rshunt=1e10
+
 *--- supplies -------------------------------------------------------------------
 VSUPPLY   vdd_source  0          {vdd}
 RSUPPLY   vdd_source  VDD        0.5
