@@ -34,15 +34,21 @@ set num_threads=1
 save v(vdd_level) v(xdut.pulse) v(xspad.state) v(xdut.out)
 
 * Sweep the second photon from 0.1 ns to 11 ns after the first, which
-* reaches past the end of the recharge pulse at every corner.
-set point = 1
+* reaches past the end of the recharge pulse at every corner. Point 0 puts
+* it 20 ns after the first, where it always counts, as the reference.
+set point = 0
 set point_count = 110
 set failed_measure = 0
 set latched_count = 0
 set run_count = 0
 let partial_pct = 0
+let reference_two = 0
+let reference_third = 1
 while $point <= $point_count
   let second = 12n + $point * 0.1n
+  if $point = 0
+    let second = 32n
+  end
   alterparam t_second = $&second
   reset
   run
@@ -62,8 +68,9 @@ while $point <= $point_count
   end
 
 *--- partial window ------------------------------------------------------------
-* The first and third photons add one step each, and the second adds nothing
-* or one whole step; anything between is a partial window.
+* Against the reference run, in which the second photon counts, the second
+* photon adds nothing or one whole step; anything between is a partial
+* window. The third photon's step stands for a whole step.
   let out_start = 1e99
   let out_held = 1e99
   let out_end = 1e99
@@ -73,14 +80,21 @@ while $point <= $point_count
   if max(max(out_start, out_held), out_end) > 1e98
     set failed_measure = 1
   else
-    let step_third = out_held - out_end
-    let step_second = out_start - out_held - step_third
-    let share = min(abs(step_second), abs(step_second - step_third)) / step_third
-    let partial_pct = max(partial_pct, 100 * share)
+    if $point = 0
+      let reference_two = out_start - out_held
+      let reference_third = out_held - out_end
+    else
+      let counted = out_start - out_held
+      let lost = reference_two - reference_third
+      let share = min(abs(counted - lost), abs(counted - reference_two)) / reference_third
+      let partial_pct = max(partial_pct, 100 * share)
+    end
   end
 
-  let count = $run_count + 1
-  set run_count = "$&count"
+  if $point > 0
+    let count = $run_count + 1
+    set run_count = "$&count"
+  end
   destroy all
   let next = $point + 1
   set point = "$&next"

@@ -36,7 +36,7 @@ each group.
        in the replica. The range grows to about 1.23 V at 3.0 V and the step
        window becomes 2.95 to 4.5 mV.
      - linearity bench at the three corners in CI (rows step, dnl, inl);
-       crossings run not built yet (pending ``crossings``)
+       crossings run (``make crossings``, doc/crossings.rst)
    * - R4
      - blocking
      - A photon just after the recharge switch MN3 turns on holds the anode
@@ -51,8 +51,8 @@ each group.
        step follows the width.
      - MNT sized to reach weak inversion at least 1 ns before the window
        closes, window width held within a factor of 1.3.
-     - window bench at every corner, own row ``window``; width sweep not run
-       yet (pending ``crossings``)
+     - window bench at every corner, own row ``window``; window-width sweep
+       in the crossings run (doc/crossings.rst)
    * - R3
      - serious
      - MNT's gate overlap returns about Cov·VG to c every window, about 20%
@@ -158,21 +158,20 @@ each group.
 3 Fixes that changed the plan
 -----------------------------
 
-R3 is addressed by a dummy transistor on c whose gate is WIN_N. Its overlap
-charge, with MNR's, cancels the share of MNT's overlap charge that follows
-VG. In a scratch block deck outside CI, with the real shaper and replica at
-the typical process, the charge moved per window changed by −0.3% from 3.0
-to 3.6 V. That deck had an interim Cp of 2.4 µm × 2.4 µm, not the final
-1.95 µm × 1.95 µm, so the final cells are not yet shown to meet R3. The
-bench at tt process with VDD at 3.0 and 3.6 V is part of the crossings run,
-which is not built yet.
+R3 was first addressed by a dummy transistor on c whose gate is WIN_N. On
+the drawn pixel, wiring couples c to WIN_N and CRST, both of which swing the
+full supply before the transfer, and the dummy's junction added to c, so the
+extracted step grew by about 22%. The dummy was removed. A block deck on the
+extracted pixel at tt then gave a step of 3.363 mV at 3.0 V and 3.371 mV at
+3.6 V (+0.24%), and the crossings run repeats the check with the tile bench
+at tt, 3.0 V and 3.6 V.
 
 R8 is met differently from the plan. The replica copies are five 1/1 µm
 fingers (5 µm²) at 8 µA each, not 20 µm², because a larger overdrive was
 needed to hold INL (see the failure notes). The larger overdrive also
 shrinks the share of every threshold offset. The mismatch bench with 20
-fixed seeds at tt gave a step sigma/mean of 1.39% (CI run of 2026-12-23,
-schematic).
+fixed seeds at tt gave a step sigma/mean of 2.08% on the extracted pixel
+(CI run of 2026-12-23, extracted).
 
 S1 is met by a recharge request that holds itself and retriggers once every
 hold-off for as long as the anode stays high. The rearm bench sweeps a
@@ -180,16 +179,160 @@ second photon through hold-off and recharge in 0.1 ns steps and counts a
 point as failed when the SPAD still conducts at the end or when a third
 photon gives no PULSE.
 
-S2 is still open. VG and VC are driven by local two-transistor loops in the
-replica, and VC is tied to VG by 15 pF, but c samples VC before the window,
-so a VG drop inside the window goes straight into the step. With all 64
-pixels of a column firing at once the step falls by 8.7% at tt and by 7.7 to
-9.2% over the three corners (column bench in the CI run of 2026-12-23,
-schematic). A remedy needs the WIN drivers to stop drawing their charge from VG inside
-the window, or several hundred pF on VG. The own row ``column_full`` holds
-it at 2% and stands in the pending list.
+S2 and S4 are handled by the column drive of section 4 (finding L1). The VC
+loop's DC output resistance is near 50 Ω, and the stability bench shows VC
+moving by about 1 mV under the 11.5 µA that 64 pixels at a 20 ns period
+return.
 
-S4 is met by the VC loop. Its DC output resistance is near 50 Ω, and the
-stability bench shows VC moving by 1.1 to 1.5 mV under the 11.5 µA that 64
-pixels at a 20 ns period return, about 0.2% of the overdrive (CI run of
-2026-12-23, schematic).
+4 Review of the first transistor-level pixel
+--------------------------------------------
+
+The first pixel was reviewed from its netlists, its CI figures and a few
+extra schematic runs. Its findings are listed in the following table with
+what was built for each. Figures marked extracted come from the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - L1
+     - blocking
+     - 64 pixels firing together pull VG down 64 mV inside the window, and
+       the step of such a column falls by 8.7 to 9.2%.
+     - Cp returns to VG instead of VSS, so the share of the step that Cp
+       carries follows VG − VC before the window. WIN is lifted from VDD by
+       a follower before MP20 tops it up from VG (16 fC from VG a window
+       instead of 27 fC). VG and VC run on TopMetal2, 3 µm wide. The
+       change was reviewed before it was built (section 6). Met on the
+       schematic (worst window 1.6% at tt), missed on the extracted pixel
+       (worst window 7.3 to 8.2%).
+     - columnfull bench with the TopMetal2 line ladder at 20 and 200 ns,
+       every corner, own row ``column_full`` (pending)
+   * - L2
+     - serious
+     - INL at ff, 105 °C, 3.0 V was 1.60 LSB at the column.
+     - No change aimed at it beyond the new counter. The step spread and
+       the follower were left as they are.
+     - linearity at every crossing (doc/crossings.rst)
+   * - L3
+     - serious
+     - The first count after reset was 42% larger at slow_cold.
+     - WIN_N is held low while RST_N is low, so MPT keeps b at OUT through
+       reset and releases it as after every window.
+     - linearity bench prints ``first_step_pct``; DNL 0.028 to 0.034 LSB
+       at the three corners (extracted)
+   * - L4
+     - serious
+     - The replica's loops were shown only by load steps.
+     - Each loop is broken where its pass device meets the column line
+       (ports VGD and VCD, strapped to VG and VC by the column).
+     - loopgain bench, own rows ``vg_margin`` and ``vc_margin`` (at least
+       45°): VG 52.5 to 69.5° at 7.0 to 9.6 MHz, VC 63.9 to 75.8° at 29
+       to 43 MHz (extracted)
+   * - L5
+     - serious
+     - The replica's decoupling was about 38,000 µm² of MIM a column.
+     - The column drive leaves 7.4 pF on VG and 7.4 pF from VG to VC; with
+       the two loop zero capacitors the replica holds 18,000 µm² of MIM in
+       26 pieces and is 32 µm × 695 µm.
+     - replica layout, ``signoff run signoff/replica.toml``
+   * - L6
+     - minor
+     - The leaf schematics are grids of devices with labels.
+     - Not done here.
+     - pending (later work)
+   * - L7
+     - minor
+     - Peak VGS reaches 3.82 V at fast_hot.
+     - Stated; no change.
+     - linearity and deadtime benches print ``vgs_peak_v``
+   * - L8
+     - serious
+     - A photon during recharge may leave a runt on PULSE.
+     - A photon in the hold-off or the recharge pulse is lost and restarts
+       the hold-off; a window that starts always runs to its full width.
+     - rearm bench, own row ``partial`` (largest OUT change that is
+       neither zero nor one step)
+
+5 Review of revision 3
+----------------------
+
+The review of revision 3 is covered as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Id
+     - Fix
+     - Test or run
+   * - V1
+     - The column row compares one window of a column firing at once with
+       a pixel alone, at 20 ns and 200 ns, with the drawn line resistance.
+     - columnfull bench, own row ``column_full`` (pending)
+   * - V3
+     - Every bench runs on the extracted cells in CI. The whole sign-off
+       run took CI_SIGNOFF_MIN minutes of wall time, so rearm was not split.
+     - README, CI wall time and longest runs
+   * - V4
+     - Every probed inner net is labelled in the pixel's top cell under
+       its flattened schematic name.
+     - every bench on the extracted pixel in CI resolves its probes
+   * - V5
+     - C's Metal5 plate is VSS and OUT its top plate, b and c are on Metal1
+       and Metal2 only, and the step was trimmed on the extraction.
+     - tile row ``tile_step`` (3.01 to 4.41 mV) and the locked step row on
+       the extracted pixel; crossings run
+
+6 Review of the column-drive change
+-----------------------------------
+
+Returning Cp to VG changes the architecture, so the change was given with
+the specification and the plan to one reviewer who had no part in it,
+working by reading only. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - D1
+     - serious
+     - The scratch figures do not follow from the charge equation, so an
+       unidentified positive term cancels part of the loss, and an 8-count
+       mean hides the first window of a burst.
+     - The column figure is the worst single window of eight.
+     - columnfull bench at every corner in CI
+   * - D2
+     - serious
+     - A pixel whose CRST falls just as the other 63 WIN edges end samples
+       the line's IR drop into its step (estimated 1.7 to 3.0%).
+     - Not built: the bench fires all copies in lockstep.
+     - pending ``column_skew``
+   * - D3
+     - serious
+     - The column bench stands 63 current copies in for real pixels and
+       leaves out VDD and VSS line resistance.
+     - Kept, because 64 real pixels take about 1.5 hours a corner.
+     - pending ``column_real_pixels``
+   * - D4
+     - minor
+     - Two 3 µm TopMetal2 lines do not fit beside C; the via stacks at the
+       replica end are not in the 10 Ω.
+     - The lines run over C (about 1.25 fF from each to OUT). The via
+       stacks are not in the bench's line.
+     - pixel layout
+   * - D5
+     - serious
+     - The replica's 80 µm × 80 µm MIM breaks rule MIM.g.
+     - Every replica MIM is split into 26 µm × 27 µm pieces.
+     - ``signoff run signoff/replica.toml`` (DRC)
