@@ -162,9 +162,10 @@ R3 was first addressed by a dummy transistor on c whose gate is WIN_N. On
 the drawn pixel, wiring couples c to WIN_N and CRST, both of which swing the
 full supply before the transfer, and the dummy's junction added to c, so the
 extracted step grew by about 22%. The dummy was removed. A block deck on the
-extracted pixel at tt then gave a step of 3.363 mV at 3.0 V and 3.371 mV at
-3.6 V (+0.24%), and the crossings run repeats the check with the tile bench
-at tt, 3.0 V and 3.6 V.
+extracted pixel at tt then gave a step over its first 32 counts of 3.363 mV
+at 3.0 V and 3.371 mV at 3.6 V (+0.24%). Over 256 counts the crossings run
+gave 3.649 mV at 3.0 V and 3.531 mV at 3.6 V (−3.2%, linearity, extracted),
+so R3 is not met over the full range and stands in the pending list.
 
 R8 is met differently from the plan. The replica copies are five 1/1 µm
 fingers (5 µm²) at 8 µA each, not 20 µm², because a larger overdrive was

@@ -1,0 +1,292 @@
+moscount crossings
+==================
+
+1 Scope
+-------
+
+The shortest bench of each block was run once, outside CI, at the crossings
+of the specification's ranges, on the extracted pixel, column load and
+replica. The run was ``make crossings`` on 2026-12-23 at commit 933008f,
+with the corners of ``crossings/crossings.toml``. The window-width sweep
+reaches an inner node of the shaper, so it ran on the schematic. Failures
+are recorded with the rest. The rearm runs of that pass used a deck whose
+reference point was later found broken, so their figures are left out here;
+section 4 gives the rearm runs made after the fix.
+
+The crossings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+   * - ss_cold_3v0
+     - ss
+     - 3.0 V
+     - −40 °C
+     - wcs
+   * - ff_hot_3v0
+     - ff
+     - 3.0 V
+     - 105 °C
+     - bcs
+   * - ss_hot_3v0
+     - ss
+     - 3.0 V
+     - 105 °C
+     - wcs
+   * - ff_cold_3v6
+     - ff
+     - 3.6 V
+     - −40 °C
+     - bcs
+   * - tt_3v0
+     - tt
+     - 3.0 V
+     - 27 °C
+     - typ
+   * - tt_3v6
+     - tt
+     - 3.6 V
+     - 27 °C
+     - typ
+   * - ss_cold_bcs
+     - ss
+     - 3.0 V
+     - −40 °C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 3.6 V
+     - 105 °C
+     - wcs
+
+2 Counter and follower
+----------------------
+
+The linearity bench gave the figures in the following table (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 12 12 12 14
+
+   * - Crossing
+     - Step
+     - DNL
+     - INL
+     - Readout gain
+     - First step
+     - Margin of b
+   * - ss_cold_3v0
+     - 3.017 mV
+     - 0.030 LSB
+     - 0.95 LSB
+     - 0.808
+     - −2.2%
+     - 33 mV
+   * - ff_hot_3v0
+     - 3.887 mV
+     - **0.99 LSB**
+     - **2.00 LSB**
+     - 0.807
+     - +14.5%
+     - 77 mV
+   * - ss_hot_3v0
+     - 4.047 mV
+     - **0.99 LSB**
+     - **6.06 LSB**
+     - 0.790
+     - +8.5%
+     - 70 mV
+   * - ff_cold_3v6
+     - **2.810 mV**
+     - 0.053 LSB
+     - 0.84 LSB
+     - 0.836
+     - −4.3%
+     - 2 mV
+   * - tt_3v0
+     - 3.649 mV
+     - 0.027 LSB
+     - 1.21 LSB
+     - 0.807
+     - −1.9%
+     - 41 mV
+   * - tt_3v6
+     - 3.531 mV
+     - 0.033 LSB
+     - 0.98 LSB
+     - 0.823
+     - −2.3%
+     - 21 mV
+   * - ss_cold_bcs
+     - 3.126 mV
+     - 0.041 LSB
+     - 1.04 LSB
+     - 0.808
+     - −3.4%
+     - 31 mV
+   * - ff_hot_wcs
+     - 4.073 mV
+     - 0.024 LSB
+     - 1.13 LSB
+     - 0.823
+     - +2.4%
+     - 65 mV
+
+At 105 °C and 3.0 V both process corners miss counts at the 20 ns period, so
+DNL reaches −1 LSB and INL 2.0 and 6.1 LSB. At ff, −40 °C, 3.6 V the step is
+2.81 mV, inside the specification's 2.8 mV but below the 2.95 mV that the
+plan keeps for the range, and b keeps only 2 mV of margin. The mean step at
+tt moves by −3.2% from 3.0 to 3.6 V over 256 counts (linearity, extracted),
+against the 2% of review finding R3, so that case stands in the pending
+list as ``crossing_supply``.
+
+3 Quench, shaper and replica
+----------------------------
+
+The other blocks' benches gave the figures in the following table
+(extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 14 22 22
+
+   * - Crossing
+     - Dead time
+     - Window
+     - Second step
+     - VG loop
+     - VC loop
+   * - ss_cold_3v0
+     - 10.49 ns
+     - 3.22 ns
+     - 0.62%
+     - 52.5° at 9.6 MHz
+     - 63.9° at 43 MHz
+   * - ff_hot_3v0
+     - **15.49 ns**
+     - 3.25 ns
+     - **100%**
+     - 69.8° at 7.0 MHz
+     - 75.7° at 29 MHz
+   * - ss_hot_3v0
+     - no value
+     - 4.11 ns
+     - **99.8%**
+     - 66.3° at 6.4 MHz
+     - 73.2° at 27 MHz
+   * - ff_cold_3v6
+     - 7.43 ns
+     - 2.28 ns
+     - 0.59%
+     - 54.2° at 10.8 MHz
+     - 66.0° at 48 MHz
+   * - tt_3v0
+     - 12.31 ns
+     - 3.21 ns
+     - 0.24%
+     - 59.7° at 8.4 MHz
+     - 69.6° at 36 MHz
+   * - tt_3v6
+     - 10.10 ns
+     - 2.86 ns
+     - 0.59%
+     - 59.5° at 8.5 MHz
+     - 69.6° at 35 MHz
+   * - ss_cold_bcs
+     - 10.49 ns
+     - 2.95 ns
+     - 0.63%
+     - 59.3° at 10.0 MHz
+     - 67.8° at 45 MHz
+   * - ff_hot_wcs
+     - 12.27 ns
+     - 3.16 ns
+     - 0.56%
+     - 61.5° at 7.0 MHz
+     - 71.9° at 28 MHz
+
+The quench came up armed after the supply ramp at every crossing, and the
+load steps left no overshoot on VG or VC. The first count after the ramp was
+within 1.2 to 1.7% of the steady step everywhere except ss, 105 °C, 3.0 V,
+where it was 52% off. At 105 °C and 3.0 V the drawn quench and shaper are too
+slow: the dead time passes 15 ns at ff, the deadtime bench found neither the
+quench nor the re-arm edge at ss, and a second photon at some delays below 20 ns gives no step.
+These two crossings stand in the pending list as ``crossing_hot_3v0``.
+
+4 Rearm
+-------
+
+ROWS_REARM
+
+5 Step against window width
+---------------------------
+
+Extra load on the window timer stretched the window; the step over eight
+counts then moved as listed in the following table (schematic, where the
+shaper's timer resistor is sized for the drawn wiring, so the unloaded
+window is about 1.8 ns instead of the extracted 3.0 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Crossing
+     - 0 fF
+     - 5 fF
+     - 10 fF
+     - 20 fF
+     - 40 fF
+   * - ff_hot_3v0
+     - 1.86 ns, 3.560 mV
+     - 2.22 ns, 3.719 mV
+     - 2.57 ns, 3.835 mV
+     - 3.24 ns, 4.003 mV
+     - 4.55 ns, 4.202 mV
+   * - ss_hot_3v0
+     - 2.34 ns, 3.730 mV
+     - 2.80 ns, 3.884 mV
+     - 3.25 ns, 3.996 mV
+     - 4.11 ns, 4.154 mV
+     - 5.79 ns, 4.340 mV
+   * - ff_cold_3v6
+     - 1.32 ns, 2.138 mV
+     - 1.61 ns, 2.236 mV
+     - 1.90 ns, 2.306 mV
+     - 2.47 ns, 2.402 mV
+     - 3.57 ns, 2.517 mV
+   * - tt_3v0
+     - 1.84 ns, 2.996 mV
+     - 2.22 ns, 3.118 mV
+     - 2.59 ns, 3.209 mV
+     - 3.32 ns, 3.335 mV
+     - 4.72 ns, 3.481 mV
+   * - tt_3v6
+     - 1.65 ns, 2.832 mV
+     - 2.00 ns, 2.963 mV
+     - 2.35 ns, 3.058 mV
+     - 3.02 ns, 3.189 mV
+     - 4.33 ns, 3.344 mV
+   * - ss_cold_bcs
+     - 1.70 ns, 2.482 mV
+     - 2.05 ns, 2.572 mV
+     - 2.40 ns, 2.639 mV
+     - 3.07 ns, 2.730 mV
+     - 4.37 ns, 2.839 mV
+   * - ff_hot_wcs
+     - 1.82 ns, 3.350 mV
+     - 2.21 ns, 3.516 mV
+     - 2.58 ns, 3.635 mV
+     - 3.31 ns, 3.805 mV
+     - 4.73 ns, 3.988 mV
+
+At ss, −40 °C, 3.0 V the sweep found no operating point. Around the drawn
+window of 3 ns the step moves by about 0.16 mV (5%) for each nanosecond of
+window, so MNT is still settling when the window closes (review finding R2),
+and the window's own spread of 2.3 to 4.1 ns over the crossings is part of
+the step's spread.
