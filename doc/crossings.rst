@@ -222,7 +222,59 @@ These two crossings stand in the pending list as ``crossing_hot_3v0``.
 4 Rearm
 -------
 
-ROWS_REARM
+The rearm bench was run again after its reference point was fixed, at
+commit edbce08 on 2026-12-23, one crossing at a time with ``signoff sim
+crossings/crossings.toml rearm --corner CROSSING`` (extracted). It sweeps
+a second photon through hold-off and recharge in 110 points of 0.1 ns and
+gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Crossing
+     - Points that latched or lost the third photon
+     - Points
+     - Largest partial OUT change
+   * - ss_cold_3v0
+     - 0
+     - 110
+     - 0.59%
+   * - ff_hot_3v0
+     - 0
+     - 110
+     - 0.68%
+   * - ss_hot_3v0
+     - 0
+     - 110
+     - 0.54%
+   * - ff_cold_3v6
+     - 0
+     - 110
+     - 0.88%
+   * - tt_3v0
+     - 0
+     - 110
+     - 0.46%
+   * - tt_3v6
+     - 0
+     - 110
+     - 0.56%
+   * - ss_cold_bcs
+     - 0
+     - 110
+     - 0.57%
+   * - ff_hot_wcs
+     - 0
+     - 110
+     - 0.43%
+
+No point latched the SPAD on or lost the third photon at any crossing, and
+no second photon moved OUT by more than 0.88% of a step without taking a
+whole step, against the project's 2% row. The sweep ends 11 ns after the
+first photon. The second photons that the secondstep bench loses at 105 °C
+and 3.0 V (section 3) give a step error near 100%, a window missed whole or
+taken twice rather than a partial one.
 
 5 Step against window width
 ---------------------------

@@ -260,3 +260,19 @@ row ``column_full`` are the first three.
      - The strip above C is 3.6 µm tall and holds the VG and VC stacks.
      - The step was raised with a smaller C instead.
 
+   * - The extracted pixel draws 220.7 µW at tt against the 150 µW limit
+       (power bench, ``signoff sim`` at tt on the extracted pixel,
+       2026-12-23; 101.7 µW on the schematic with estimated wire loads).
+     - The same deck run on a copy of the extracted netlist with the
+       pixel's wiring capacitors deleted drew 85.2 µW (scratch deck outside
+       the repository). The drawn wiring puts about 235 fF, coupling
+       counted on each side, on the 74 nets that swing once up and once
+       down every count, and 235 fF × (3.3 V)² × 50 MHz is 128 µW. Of the
+       extracted capacitors on those nets, 84 fF go to fixed nets
+       (supplies, row lines, VG, VC, OUT) and 75 fF couple two switching
+       nets.
+     - Not fixed; no attempt recorded yet. Meeting the row needs the
+       switching wiring cut below about 110 fF (shorter tracks, a wider
+       pitch for the nets that switch every count) or fewer switching
+       nodes, and every extracted row judged again after it. The row
+       stays in the pending list with its figure.
