@@ -172,7 +172,7 @@ fingers (5 µm²) at 8 µA each, not 20 µm², because a larger overdrive was
 needed to hold INL (see the failure notes). The larger overdrive also
 shrinks the share of every threshold offset. The mismatch bench with 20
 fixed seeds at tt gave a step sigma/mean of 2.08% on the extracted pixel
-(CI run of 2026-12-23, extracted).
+(CI run of 2026-12-23 at commit 3b4552b, extracted).
 
 S1 is met by a recharge request that holds itself and retriggers once every
 hold-off for as long as the anode stays high. The rearm bench sweeps a
@@ -210,8 +210,9 @@ what was built for each. Figures marked extracted come from the drawn cells.
        a follower before MP20 tops it up from VG (16 fC from VG a window
        instead of 27 fC). VG and VC run on TopMetal2, 3 µm wide. The
        change was reviewed before it was built (section 6). Met on the
-       schematic (worst window 1.6% at tt), missed on the extracted pixel
-       (worst window 7.3 to 8.2%).
+       schematic (worst window 1.6% at tt, columnfull bench on the
+       schematic before the cells were drawn), missed on the
+       extracted column (worst window 7.3 to 8.2%, CI run of 2026-12-23 at commit 3b4552b).
      - columnfull bench with the TopMetal2 line ladder at 20 and 200 ns,
        every corner, own row ``column_full`` (pending)
    * - L2
@@ -219,14 +220,18 @@ what was built for each. Figures marked extracted come from the drawn cells.
      - INL at ff, 105 °C, 3.0 V was 1.60 LSB at the column.
      - No change aimed at it beyond the new counter. The step spread and
        the follower were left as they are.
-     - linearity at every crossing (doc/crossings.rst)
+     - linearity at every crossing (doc/crossings.rst): INL at ff, 105 °C,
+       3.0 V is now 2.00 LSB because counts are missed at a 20 ns period
+       there (extracted), so the crossing stays pending as
+       ``crossing_hot_3v0``
    * - L3
      - serious
      - The first count after reset was 42% larger at slow_cold.
      - WIN_N is held low while RST_N is low, so MPT keeps b at OUT through
        reset and releases it as after every window.
-     - linearity bench prints ``first_step_pct``; DNL 0.028 to 0.034 LSB
-       at the three corners (extracted)
+     - linearity bench prints ``first_step_pct``: −2.4%, −2.2% and +2.6%
+       at tt, slow_cold and fast_hot, DNL 0.028 to 0.034 LSB (CI run of 2026-12-23 at commit 3b4552b,
+       extracted)
    * - L4
      - serious
      - The replica's loops were shown only by load steps.
@@ -234,7 +239,7 @@ what was built for each. Figures marked extracted come from the drawn cells.
        (ports VGD and VCD, strapped to VG and VC by the column).
      - loopgain bench, own rows ``vg_margin`` and ``vc_margin`` (at least
        45°): VG 52.5 to 69.5° at 7.0 to 9.6 MHz, VC 63.9 to 75.8° at 29
-       to 43 MHz (extracted)
+       to 43 MHz (CI run of 2026-12-23 at commit 3b4552b, extracted)
    * - L5
      - serious
      - The replica's decoupling was about 38,000 µm² of MIM a column.
@@ -251,14 +256,17 @@ what was built for each. Figures marked extracted come from the drawn cells.
      - minor
      - Peak VGS reaches 3.82 V at fast_hot.
      - Stated; no change.
-     - linearity and deadtime benches print ``vgs_peak_v``
+     - linearity and deadtime benches print ``vgs_peak_v``: 3.77 V at
+       fast_hot (CI run of 2026-12-23 at commit 3b4552b, extracted)
    * - L8
      - serious
      - A photon during recharge may leave a runt on PULSE.
      - A photon in the hold-off or the recharge pulse is lost and restarts
        the hold-off; a window that starts always runs to its full width.
      - rearm bench, own row ``partial`` (largest OUT change that is
-       neither zero nor one step)
+       neither zero nor one step): 0.41 to 0.59% at the three corners
+       (CI run of 2026-12-23 at commit 3b4552b, extracted), 0.43 to 0.88% at the crossings
+       (doc/crossings.rst)
 
 5 Review of revision 3
 ----------------------
@@ -278,7 +286,8 @@ The review of revision 3 is covered as listed in the following table.
      - columnfull bench, own row ``column_full`` (pending)
    * - V3
      - Every bench runs on the extracted cells in CI. The whole sign-off
-       run took CI_SIGNOFF_MIN minutes of wall time, so rearm was not split.
+       spec stage took 1468 s of wall time and the longest single run
+       783 s (rearm at slow_cold), so rearm was not split (CI run of 2026-12-23 at commit 3b4552b).
      - README, CI wall time and longest runs
    * - V4
      - Every probed inner net is labelled in the pixel's top cell under
@@ -287,8 +296,9 @@ The review of revision 3 is covered as listed in the following table.
    * - V5
      - C's Metal5 plate is VSS and OUT its top plate, b and c are on Metal1
        and Metal2 only, and the step was trimmed on the extraction.
-     - tile row ``tile_step`` (3.01 to 4.41 mV) and the locked step row on
-       the extracted pixel; crossings run
+     - tile row ``tile_step`` (limit 3.01 to 4.41 mV): 3.05 to 4.28 mV
+       (CI run of 2026-12-23 at commit 3b4552b, extracted), and the locked step row on the extracted
+       pixel; crossings run
 
 6 Review of the column-drive change
 -----------------------------------
@@ -329,8 +339,10 @@ working by reading only. Its findings are listed in the following table.
      - minor
      - Two 3 µm TopMetal2 lines do not fit beside C; the via stacks at the
        replica end are not in the 10 Ω.
-     - The lines run over C (about 1.25 fF from each to OUT). The via
-       stacks are not in the bench's line.
+     - The lines run over C: the extracted pixel couples 1.51 fF from VG
+       and 2.12 fF from VC to OUT (netlist extracted by ``signoff sim`` of
+       the power bench at tt, 2026-12-23). The via stacks are not in the
+       bench's line.
      - pixel layout
    * - D5
      - serious

@@ -36,31 +36,83 @@ Each cell is one Magic Tcl script under `layout/` that places the kit's device g
 
 The replica's picture is `doc/replica.png`. The pictures are made by `make pictures` (layout/picture.py, KLayout's Python module).
 
-@CELLS@
+Each drawn cell also has a configuration of its own (kind analog, with the locked analog limits) that runs the kit's KLayout DRC deck, LVS through Netgen, a C-only extraction and one row on that cell alone. In the CI run named under Results all three printed SIGNOFF PASS, and the pixel's planted layout fault (tests/faults/cp_layout_size.patch, Cp drawn at the wrong size) was caught by LVS. Their rows are listed in the following table (extracted).
+
+| Cell | Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| pixel | Mean step over the first 32 counts | 3.01 to 4.41 mV | 3.63 mV | 3.05 mV | 4.28 mV |
+| colload | Largest load-current error, COL from 0.5 V to VDD − 1 V | 5% | 3.62% | 3.12% | 3.99% |
+| replica | VG − VC at rest | 1.1 to 1.5 V | 1.301 V | 1.271 V | 1.318 V |
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of main on @CI_DATE@ (commit @CI_COMMIT@), which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; none comes from the model, which is not built. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as pending below are missed.
+Every figure below comes from one run: `.ci/run` on a clean clone of main on 2026-12-23 (commit 3b4552b), which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; none comes from the model, which is not built. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as pending below are missed.
 
 The specification's rows are listed in the following table (extracted, worst of the three corners in bold where a row is judged at all three).
 
-@SPEC@
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| Mean step over 256 counts | 2.8 to 5.0 mV | 3.59 mV | **3.02 mV** | 4.22 mV | met |
+| DNL at the column, 20 ns period | 0.5 LSB | **0.034 LSB** | 0.030 LSB | 0.028 LSB | met |
+| INL at the column, endpoint fit | 1.5 LSB | 1.07 LSB | 0.95 LSB | **1.30 LSB** | met |
+| INL, stretch | 1.0 LSB | 1.07 LSB | 0.95 LSB | **1.30 LSB** | stretch, missed at tt and fast_hot |
+| Dead time | 15 ns | 11.05 ns | 10.49 ns | **12.27 ns** | met |
+| Step change, 20 to 200 ns period | 5% | **0.120%** | 0.071% | 0.079% | met |
+| Droop over 20 µs at 105 °C, mid-scale | 2 LSB | 0.048 LSB | 0.038 LSB | **0.076 LSB** | met |
+| Step sigma/mean, 20 fixed mismatch seeds | 3% | 2.08% |  |  | met |
+| Pixel power at 50 Mcps | 150 µW | 220.7 µW |  |  | missed, pending |
+| Start-up armed from both loop states | at least 1 | 1 | 1 | 1 | met |
+| Frame count error, 64 seeded arrivals | 1 count | 0.44 counts |  |  | met |
+| Column gain, last 32 counts | at least 0.7 | 0.816 | **0.808** | 0.822 | met |
+| Column settling at 1 µs into 2 pF, stretch | 0.5 LSB | 0.002 LSB | 0.0001 LSB | **0.013 LSB** | stretch, met |
+| Model against transistors over 256 counts | 1 LSB | | | | not built, pending |
 
 The project's own rows are listed in the following table, from the same run (extracted).
 
-@OWN@
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| Rearm, 110 second-photon points, failures | 0 | 0 | 0 | 0 | met |
+| Rearm, largest partial OUT change | 2% | 0.41% | **0.59%** | 0.54% | met |
+| Step shift, 4 pixels sharing VG and VC | 2% | 0.03% | **0.13%** | 0.00% | met |
+| Step shift, 64 pixels firing at once, worst window | 2% | 7.8% | 7.3% | **8.2%** | missed, pending |
+| Margin of node b inside VSS − 0.2 V to VDD + 0.2 V | at least 0 mV | **29.7 mV** | 33.3 mV | 63.4 mV | met |
+| Window width at WIN's half level | 2 to 5 ns | 3.01 ns | 3.22 ns | **2.88 ns** | met |
+| Step of a second photon, dead time to 20 ns | 2% | 0.49% | 0.62% | **0.70%** | met |
+| First count after power-up and reset | 2% | 1.37% | **1.73%** | 1.27% | met |
+| VG overshoot after an 83 µA step | 20% | 0.0% | 0.0% | 0.0% | met |
+| VC overshoot after an 11.5 µA step | 20% | 0.0% | 0.0% | 0.0% | met |
+| Phase margin of the VG loop (crossover) | at least 45° | 59.6° (8.5 MHz) | **52.5° (9.6 MHz)** | 69.5° (7.0 MHz) | met |
+| Phase margin of the VC loop (crossover) | at least 45° | 69.6° (36 MHz) | **63.9° (43 MHz)** | 75.8° (29 MHz) | met |
 
-The peak |VGS| of the full-swing devices is reported by the deadtime and linearity benches. It reaches @VGS_FH@ V at fast_hot (@VGS_TT@ V at tt), above the kit's 3.3 V rating: the 3.6 V corner exceeds the rating by 0.3 V, and the avalanche edge lifts the gate of MN2 above VDD.
+The peak |VGS| of the full-swing devices is reported by the deadtime and linearity benches. It reaches 3.77 V at fast_hot (3.48 V at tt), above the kit's 3.3 V rating: the 3.6 V corner exceeds the rating by 0.3 V, and the avalanche edge lifts the gate of MN2 above VDD.
 
 The crossings of the specification's ranges (3.0 V hot, 3.6 V cold and the opposite passive corners) were run outside CI by `make crossings`; doc/crossings.rst gives their figures and the run that made them. Three crossings miss rows and stand in the pending list.
 
 ### Open rows
 
-@OPEN@
+`signoff/pending` lists every row that is missed and every part of the specification not built yet; CI prints it after the runs. The missed rows of the main configuration are:
+
+- **power**: 220.7 µW at tt against 150 µW (extracted; 101.7 µW on the schematic). The same deck on a copy of the extracted netlist without its wiring capacitors draws 85.2 µW, so about 235 fF of drawn wiring on the nets that switch every count costs 135 µW. No fix has been tried yet (doc/failures.rst).
+- **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.3 to 8.2% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
+- **model**: the real-number model and its bench are not built.
+
+Also pending: the crossings at 105 °C and 3.0 V (dead time 15.5 ns at ff, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the planted circuit faults, the noise estimate, the datasheet, readable schematics, and two column cases that no bench covers yet.
+
+The settle and column benches reached their operating points only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
 
 ### CI time
 
-@TIME@
+The CI run above took 1555 s of wall time on 8 cores; its spec stage, all benches on the extracted cells, took 1468 s. The five longest single simulations, taken from the file times of their run folders, are listed in the following table. All 61 simulations together took about 157 CPU-minutes.
+
+| Bench | Corner | Time |
+|---|---|---|
+| rearm | slow_cold | 783 s |
+| rearm | tt | 721 s |
+| linearity | slow_cold | 699 s |
+| linearity | tt | 686 s |
+| rearm | fast_hot | 645 s |
+
+No single run passes 15 minutes, so the rearm bench was not split into a hold-off deck and a recharge deck.
 
 ## Use
 
