@@ -3,7 +3,8 @@ moscount linearity
 * linearity.sp  256 counts at a 20 ns period, sampled
 *------------------------------------------------------------------------------
 * The bench's own follower is the schematic leaf, because the drawn pixel
-* is one flat cell.
+* is one flat cell. It is only swept in DC, where the capacitors that the
+* C-only extraction adds to the pixel's follower play no part.
 .include ../build/netlist/follower.spice
 .include rig.inc
 

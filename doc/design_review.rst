@@ -182,8 +182,9 @@ photon gives no PULSE.
 
 S2 and S4 are handled by the column drive of section 4 (finding L1). The VC
 loop's DC output resistance is near 50 Ω, and the stability bench shows VC
-moving by about 1 mV under the 11.5 µA that 64 pixels at a 20 ns period
-return.
+settling 1.08 to 1.47 mV from its idle level under the 11.5 µA that 64
+pixels at a 20 ns period return (CI run of 2026-12-23 at commit 8695f50,
+extracted).
 
 4 Review of the first transistor-level pixel
 --------------------------------------------
