@@ -15,7 +15,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LEAF_NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout test signoff check crossings pictures clean
+.PHONY: all netlists layout test signoff check crossings pictures plots clean
 
 all: netlists layout
 
@@ -91,6 +91,21 @@ pictures: layout
 	$(PYTHON_EXE) layout/picture.py pixel doc/pixel.png
 	$(PYTHON_EXE) layout/picture.py colload doc/colload.png
 	$(PYTHON_EXE) layout/picture.py replica doc/replica.png --window 0 455 32 675
+
+#--- datasheet plots ------------------------------------------------------------------
+# From the spec folder of a whole sign-off run (make signoff, or CI's clone)
+# and two period runs at the 3.0 V and 3.6 V typical crossings.
+SPECRUN ?= build/signoff/moscount/spec
+PLOTDIR := build/plots
+
+plots: netlists layout
+	@mkdir -p $(PLOTDIR)
+	for corner in tt_3v0 tt_3v6; do \
+	  signoff sim crossings/crossings.toml period --corner $$corner --out $(PLOTDIR)/period.$$corner \
+	    > $(PLOTDIR)/period.$$corner.log 2>&1 & \
+	done; wait
+	python3 scripts/plots.py $(SPECRUN) $(PLOTDIR)/period.tt_3v0/spec/period/tt_3v0 \
+	  $(PLOTDIR)/period.tt_3v6/spec/period/tt_3v6 doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,351 @@
+#!/usr/bin/env tclsh
+#------------------------------------------------------------------------------
+# model.tcl  Model bench: tables, Icarus run, 256-count comparison
+#------------------------------------------------------------------------------
+# Runs from the project root under signoff, once a corner. Prints figures
+# as 'name = value' on stdout and everything else on stderr.
+
+set root    [pwd]
+set dir     $env(SIGNOFF_DIR)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vex     $env(SIGNOFF_VEX)
+
+#--- comparison run -------------------------------------------------------------
+set counts      256
+set period_ns   20
+set first_ns    600
+set release_ns  101
+set exposure_ns 561
+set levels      9
+set windows     4
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc note {message} {
+    puts stderr "model: $message"
+}
+
+proc mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+#--- ngspice ----------------------------------------------------------------------
+# A run fails on a non-zero exit or on any line that voids its results.
+proc simulate {name body} {
+    global dir
+    set deck [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    set handle [open $deck w]
+    puts $handle $body
+    close $handle
+    set start [clock seconds]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} result]} {
+        fail "$name: ngspice failed ($result), see $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\M} {(?n)^\s*error:} {Timestep too small}
+                     {simulation\(s\) aborted} {no such command} {Unable to open}
+                     {(?n)^Undefined parameter}} {
+        if {[regexp -- $pattern $text line]} {
+            fail "$name: '$line' in $log"
+        }
+    }
+    note "$name: [expr {[clock seconds] - $start}] s"
+    return $text
+}
+
+# Values that the deck printed as 'name = value'
+proc values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# A failed measure leaves the 1e99 that the deck set before it. Samples are
+# measured as offsets from the last one, because meas keeps only seven digits.
+proc value {found name run} {
+    if {![dict exists $found $name]} {
+        fail "$run: no value of $name"
+    }
+    set value [dict get $found $name]
+    if {abs($value) > 1e90} {
+        fail "$run: measure of $name failed"
+    }
+    return $value
+}
+
+# Node voltages of the operating point that ngspice printed, as .nodeset
+# lines for the next run, OUT left out
+proc nodesets {text} {
+    set lines {}
+    set table [lindex [regexp -inline {Initial Transient Solution.*?\n\n.*?\n\n} $text] 0]
+    foreach line [split $table \n] {
+        if {[llength $line] == 2} {
+            lassign $line node voltage
+            if {[string is double -strict $voltage] && ![string match *#* $node] && $node ne "xdut.out"} {
+                lappend lines ".nodeset v($node)=$voltage"
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+#--- pixel and column ---------------------------------------------------------------
+proc rig {title} {
+    global header netlist root
+    return "moscount model $title
+.include $header
+.include $netlist
+.include $root/benches/rig.inc
+
+XDUT      ANODE RST_N SEL EXP VG VC COL VDD VSS   pixel
+"
+}
+
+#--- transistor staircase -----------------------------------------------------------
+# The linearity bench's drive: reset, exposure and select through 1 kohm,
+# photons every 20 ns from 600 ns, each count sampled 1 ns before the next.
+set body [rig staircase]
+append body "
+VRST      rst_source  0  PULSE(0 {vdd} 100n 1n 1n 10u 20u)
+RRST      rst_source  RST_N  1k
+VEXP      exp_source  0  PULSE(0 {vdd} 560n 1n 1n 10u 20u)
+REXP      exp_source  EXP    1k
+VSEL      sel_source  0  PULSE(0 {vdd} 2n 1n 1n 10u 20u)
+RSEL      sel_source  SEL    1k
+VTRIG     TRIG  0  PULSE(0 1 ${first_ns}n 50p 50p 0.2n ${period_ns}n $counts)
+
+.tran 20p [expr {($first_ns + $counts * $period_ns + 10) / 1000.0}]u 0 0.25n
+
+.control
+set num_threads=1
+set numdgt=10
+save v(xdut.out)
+run
+let base = v(xdut.out)\[0\]
+let n = 0
+while n <= $counts
+  let at_time = ([expr {$first_ns - 1}] + n * $period_ns) * 1n
+  let offset = v(xdut.out) - base
+  let sample = 1e99
+  meas tran sample find offset at=\$&at_time
+  let base = base + sample
+  set name = out_\$&n
+  let \$name = base
+  print \$name
+  let n = n + 1
+end
+.endc
+.end
+"
+set found [values [simulate staircase $body]]
+set staircase {}
+for {set n 0} {$n <= $counts} {incr n} {
+    lappend staircase [value $found out_$n staircase]
+}
+set out_first [lindex $staircase 0]
+set out_last  [lindex $staircase end]
+set lsb [expr {($out_first - $out_last) / $counts}]
+if {$lsb <= 0} {
+    fail "staircase does not fall ($out_first V to $out_last V)"
+}
+
+#--- step and dead-time table -------------------------------------------------------
+# Each run starts with OUT set by .ic, fires four windows at the comparison
+# period and keeps the last three, because the first meets b and VC as the
+# operating point left them rather than as a running count does.
+# The operating point with OUT held low fails at slow_cold from a cold
+# start, so each run starts Newton from the last run's solution.
+set photon_ns 40
+set table {}
+set dead_times {}
+set guess ""
+for {set i 0} {$i < $levels} {incr i} {
+    set level [expr {$out_first + 1.5 * $lsb - $i * ($out_first - $out_last) / ($levels - 1.0)}]
+    set body [rig "steps $i"]
+    append body "
+VRST      rst_source  0  {vdd}
+RRST      rst_source  RST_N  1k
+VEXP      exp_source  0  {vdd}
+REXP      exp_source  EXP    1k
+VSEL      sel_source  0  {vdd}
+RSEL      sel_source  SEL    1k
+VTRIG     TRIG  0  PULSE(0 1 ${photon_ns}n 50p 50p 0.2n ${period_ns}n $windows)
+VLEVEL    vex_level   0  {vex}
+
+$guess
+.ic v(xdut.out)=$level
+.tran 20p [expr {$photon_ns + $windows * $period_ns}]n 0 0.25n
+
+.control
+set num_threads=1
+set numdgt=10
+save v(xdut.out) v(ANODE) v(vex_level)
+run
+let level_low = 0.1 * v(vex_level)\[0\]
+let base = v(xdut.out)\[0\]
+let k = 0
+while k <= $windows
+  let at_time = ([expr {$photon_ns - 1}] + k * $period_ns) * 1n
+  let offset = v(xdut.out) - base
+  let sample = 1e99
+  meas tran sample find offset at=\$&at_time
+  let base = base + sample
+  set name = out_\$&k
+  let \$name = base
+  print \$name
+  if k > 0
+    let recharged = 1e99
+    let from_time = at_time - [expr {$period_ns - 0.5}]n
+    meas tran recharged when v(ANODE)=\$&level_low fall=1 from=\$&from_time
+    let dead = (recharged - from_time) * 1e9 - 0.5
+    set name = dead_\$&k
+    let \$name = dead
+    print \$name
+  end
+  let k = k + 1
+end
+.endc
+.end
+"
+    set run "steps_$i"
+    set text  [simulate $run $body]
+    set found [values $text]
+    if {abs([value $found out_0 $run] - $level) > 1e-3} {
+        fail "$run: the operating point left OUT at [value $found out_0 $run] V, not at $level V"
+    }
+    set guess [nodesets $text]
+    set starts {}
+    set steps {}
+    for {set k 2} {$k <= $windows} {incr k} {
+        set before [value $found out_[expr {$k - 1}] $run]
+        set after  [value $found out_$k $run]
+        lappend starts $before
+        lappend steps [expr {$before - $after}]
+        lappend dead_times [value $found dead_$k $run]
+    }
+    foreach step $steps {
+        if {$step < 0.5 * $lsb || $step > 1.5 * $lsb} {
+            fail "$run: a window took [format %.3f [expr {$step * 1000}]] mV against a mean step of [format %.3f [expr {$lsb * 1000}]] mV"
+        }
+    }
+    set start [mean $starts]
+    set step  [mean $steps]
+    lappend table [list $start $step]
+    lappend guesses $guess
+}
+
+#--- droop table ------------------------------------------------------------------------
+# OUT held with no photons at each table level; the first microsecond lets
+# the column and b settle after the operating point.
+set rows {}
+foreach point $table guess $guesses {
+    lassign $point level step
+    set i [llength $rows]
+    set body [rig "droop $i"]
+    append body "
+VRST      rst_source  0  {vdd}
+RRST      rst_source  RST_N  1k
+VEXP      exp_source  0  {vdd}
+REXP      exp_source  EXP    1k
+VSEL      sel_source  0  {vdd}
+RSEL      sel_source  SEL    1k
+VTRIG     TRIG  0  0
+
+$guess
+.ic v(xdut.out)=$level
+.tran 1n 4u 0 20n
+
+.control
+set num_threads=1
+set numdgt=10
+save v(xdut.out)
+run
+let out_start = v(xdut.out)\[0\]
+print out_start
+let offset = v(xdut.out) - out_start
+let out_early = 1e99
+let out_late = 1e99
+meas tran out_early find offset at=1u
+meas tran out_late  find offset at=4u
+let rate = (out_late - out_early) / 3u
+print rate
+.endc
+.end
+"
+    set run "droop_$i"
+    set found [values [simulate $run $body]]
+    if {abs([value $found out_start $run] - $level) > 1e-3} {
+        fail "$run: the operating point left OUT at [value $found out_start $run] V, not at $level V"
+    }
+    lappend rows [list $level $step [value $found rate $run]]
+}
+
+set dead_ns [mean $dead_times]
+set handle [open [file join $dir table.txt] w]
+foreach row [lsort -real -index 0 $rows] {
+    puts $handle [format "%.9f %.9f %.6e" {*}$row]
+}
+puts $handle [format "dead_ns %.4f" $dead_ns]
+close $handle
+
+#--- model run ------------------------------------------------------------------------
+set photons [open [file join $dir photons.txt] w]
+set samples [open [file join $dir samples.txt] w]
+for {set n 0} {$n <= $counts} {incr n} {
+    if {$n < $counts} {
+        puts $photons [expr {$first_ns + $n * $period_ns}]
+    }
+    puts $samples [expr {$first_ns - 1 + $n * $period_ns}]
+}
+close $photons
+close $samples
+
+cd $dir
+if {[catch {exec iverilog -g2012 -o model.vvp $root/model/counter.sv $root/model/bench.sv 2>@1} result]} {
+    fail "iverilog: $result"
+}
+if {[catch {exec vvp -n model.vvp +photons=photons.txt +samples=samples.txt +result=model.txt \
+                 +out_release=$out_first +release_ns=$release_ns +exposure_ns=$exposure_ns 2>@1} result]} {
+    fail "vvp: $result"
+}
+set handle [open model.txt]
+set lines [split [string trim [read $handle]] \n]
+close $handle
+if {[llength $lines] != $counts + 1} {
+    fail "model wrote [llength $lines] samples, expected [expr {$counts + 1}]"
+}
+
+#--- comparison ------------------------------------------------------------------------
+set handle [open compare.txt w]
+puts $handle "count transistor_volts model_volts error_lsb"
+set error_lsb 0.0
+foreach line $lines transistor $staircase {
+    lassign $line n modelled
+    set error [expr {($modelled - $transistor) / $lsb}]
+    puts $handle [format "%d %.6f %.6f %.4f" $n $transistor $modelled $error]
+    set error_lsb [expr {max($error_lsb, abs($error))}]
+}
+close $handle
+
+set middle [lindex [lsort -real -index 0 $rows] [expr {$levels / 2}]]
+puts [format "step_mv = %.4f" [expr {$lsb * 1000}]]
+puts [format "table_step_mv = %.4f" [expr {[lindex $middle 1] * 1000}]]
+puts [format "dead_ns = %.3f" $dead_ns]
+puts [format "end_error_lsb = %.4f" [expr {abs([lindex [split [lindex $lines end]] 1] - $out_last) / $lsb}]]
+puts [format "error_lsb = %.4f" $error_lsb]
