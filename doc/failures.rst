@@ -189,6 +189,20 @@ The failures of the testbenches are listed in the following table.
        larger.
      - Node b carries no charge from an earlier window.
      - A conditioning photon comes first.
+   * - The model bench's steps came out in steps of 10 µV, 0.3% of a
+       count, where its tables need 0.39% over 256 counts.
+     - ``echo`` prints six digits, and a ``meas`` result keeps seven.
+     - Each sample is measured as an offset from the last one and printed
+       with ``print`` at ten digits.
+   * - At slow_cold the model bench's operating point with OUT set by
+       ``.ic`` to 2.33 V fell back to a transient operating point that left
+       OUT at 0.33 V, and the window took a negative step (signoff sim
+       model at slow_cold, extracted).
+     - Gmin and source stepping fail from a cold start with OUT held low
+       at −40 °C.
+     - Each table run starts Newton from the operating point of the run
+       before it (``.nodeset`` on every node but OUT), and the bench fails
+       when OUT does not start at its level.
 
 6 Column drive and drawn cells
 ------------------------------
