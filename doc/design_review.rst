@@ -72,7 +72,9 @@ each group.
        2 LSB off over 256 counts.
      - the model's sweeps drive the counter through the real shaper and
        replica at the comparison period
-     - not built yet (pending ``model``)
+     - model bench at every corner in CI (row ``model``): largest error 0.128, 0.213 and 0.355 LSB at tt, slow_cold and fast_hot
+       (CI run of 2026-12-24 at commit e872840, model against the extracted
+       transistors)
    * - R7
      - serious
      - MPT's channel charge lifts the isolated node b above VDD, and at
@@ -251,8 +253,11 @@ what was built for each. Figures marked extracted come from the drawn cells.
    * - L6
      - minor
      - The leaf schematics are grids of devices with labels.
-     - Not done here.
-     - pending (later work)
+     - Every leaf is redrawn as a circuit with wires, signal flow from left
+       to right and supplies at top and bottom.
+     - each leaf's netlist compared with the one before, comments dropped
+       and lines sorted: all six leaves and the pixel identical (commits
+       f412e94 to 120d323)
    * - L7
      - minor
      - Peak VGS reaches 3.82 V at fast_hot.
@@ -285,10 +290,19 @@ The review of revision 3 is covered as listed in the following table.
      - The column row compares one window of a column firing at once with
        a pixel alone, at 20 ns and 200 ns, with the drawn line resistance.
      - columnfull bench, own row ``column_full`` (pending)
+   * - V2
+     - The model's step table comes from nine short runs of the extracted
+       pixel with OUT set by ``.ic``, four windows each at 20 ns, the last
+       three kept. The model starts from the transistor OUT at the release
+       of reset, and the weak-reset fault is aimed at the period row.
+     - model bench at every corner in CI: the table step at mid-scale is within 0.1% of the staircase's
+       mean step at every corner, and the weak-reset fault is caught by the
+       period row at 10.3 to 13.9% (same run)
    * - V3
-     - Every bench runs on the extracted cells in CI. The whole sign-off
-       spec stage took 1468 s of wall time and the longest single run
-       783 s (rearm at slow_cold), so rearm was not split (CI run of 2026-12-23 at commit 3b4552b).
+     - Every bench runs on the extracted cells in CI. With the model bench
+       added, the spec stage took 1562 s of wall time and the longest
+       single run 766 s (linearity at slow_cold, model bench 734 s), so
+       rearm was not split (CI run of 2026-12-24 at commit e872840).
      - README, CI wall time and longest runs
    * - V4
      - Every probed inner net is labelled in the pixel's top cell under

@@ -108,7 +108,7 @@ The failures of the shaper and the counter are listed in the following table.
        only brought the drop to 4.6%.
      - Five copy fingers at 8 µA each raise Vod, and Cp shrinks to
        1.75 µm × 1.75 µm to keep the step near 3.5 mV. The drop over 1 V of
-              OUT fell to about 2.3% in block decks. The linearity bench then gave
+       OUT fell to about 2.3% in block decks. The linearity bench then gave
        INL of 0.91, 0.93 and 1.13 LSB at tt, slow_cold and fast_hot (CI run
        of 2026-12-23, commit babf02e, schematic).
    * - Holding WIN_N low in reset lengthened the window from 3.38 to

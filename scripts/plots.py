@@ -100,11 +100,12 @@ def period(spec, output):
         found = printed(run_folder(spec, "period", corner), names)
         axes.plot(PERIODS, [found[name] for name in names], "o-", color=COLOURS[corner], label=corner)
     axes.set_xscale("log")
+    axes.minorticks_off()
     axes.set_xticks(PERIODS)
     axes.set_xticklabels([str(period) for period in PERIODS])
     axes.set_xlabel("photon period (ns)")
     axes.set_ylabel("mean step, 32 counts (mV)")
-    axes.legend()
+    axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5))
     save(fig, output, "period.png")
 
 

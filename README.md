@@ -2,7 +2,7 @@
 
 moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a MIM capacitor C of 0.85 pF (the plan's 1 pF, trimmed on the extracted step). The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column holds VC one copy of the transfer device's gate-source voltage below VG, so the overdrive, and with it the step, follows neither supply nor threshold. Two local loops in the replica keep VG and VC stiff. The metering capacitor Cp returns to VG, and the window line WIN is lifted from VDD before its last part is taken from VG, so a column whose pixels fire together draws little charge from VG. Every device is sg13_hv MOS, rppd or cap_cmim, at 3.0 to 3.6 V, from −40 to 105 °C.
 
-The pixel, the column load and the replica are drawn in Magic, and every row of the specification except the model is judged on their extracted netlists.
+The pixel, the column load and the replica are drawn in Magic, and every row of the specification is judged on their extracted netlists. A real-number SystemVerilog model of the counter follows the extracted transistors within 0.36 LSB over 256 counts at every corner. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -44,9 +44,10 @@ Each drawn cell also has a configuration of its own (kind analog, with the locke
 | colload | Largest load-current error, COL from 0.5 V to VDD − 1 V | 5% | 3.62% | 3.12% | 3.99% |
 | replica | VG − VC at rest | 1.1 to 1.5 V | 1.301 V | 1.271 V | 1.318 V |
 
+
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of main on 2026-12-23 (commit 3b4552b), which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; none comes from the model, which is not built. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as pending below are missed.
+Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-24 at commit e872840, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the model row compares the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
 
 The specification's rows are listed in the following table (extracted, worst of the three corners in bold where a row is judged at all three).
 
@@ -65,7 +66,7 @@ The specification's rows are listed in the following table (extracted, worst of 
 | Frame count error, 64 seeded arrivals | 1 count | 0.44 counts |  |  | met |
 | Column gain, last 32 counts | at least 0.7 | 0.816 | **0.808** | 0.822 | met |
 | Column settling at 1 µs into 2 pF, stretch | 0.5 LSB | 0.002 LSB | 0.0001 LSB | **0.013 LSB** | stretch, met |
-| Model against transistors over 256 counts | 1 LSB | | | | not built, pending |
+| Model against transistors over 256 counts | 1 LSB | 0.128 LSB | 0.213 LSB | **0.355 LSB** | met |
 
 The project's own rows are listed in the following table, from the same run (extracted).
 
@@ -84,9 +85,21 @@ The project's own rows are listed in the following table, from the same run (ext
 | Phase margin of the VG loop (crossover) | at least 45° | 59.6° (8.5 MHz) | **52.5° (9.6 MHz)** | 69.5° (7.0 MHz) | met |
 | Phase margin of the VC loop (crossover) | at least 45° | 69.6° (36 MHz) | **63.9° (43 MHz)** | 75.8° (29 MHz) | met |
 
-The peak |VGS| of the full-swing devices is reported by the deadtime and linearity benches. It reaches 3.77 V at fast_hot (3.48 V at tt), above the kit's 3.3 V rating: the 3.6 V corner exceeds the rating by 0.3 V, and the avalanche edge lifts the gate of MN2 above VDD.
+The peak VGS magnitude of the full-swing devices is reported by the deadtime and linearity benches. It reaches 3.77 V at fast_hot and 3.49 V at tt, above the kit's 3.3 V rating, because the avalanche edge lifts the gate of MN2 above VDD and the 3.6 V corner exceeds the rating by 0.3 V.
 
-The crossings of the specification's ranges (3.0 V hot, 3.6 V cold and the opposite passive corners) were run outside CI by `make crossings`; doc/crossings.rst gives their figures and the run that made them. Three crossings miss rows and stand in the pending list.
+The crossings of the specification's ranges were run outside CI by `make crossings`; doc/crossings.rst gives their figures and the run that made them. Three crossings miss rows and stand in the pending list.
+
+### Model
+
+`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. Each photon that finds the pixel armed takes step(OUT), OUT droops by droop(OUT) between events, and a photon inside the dead time is lost and restarts the hold-off. The command bench `model/model.tcl` builds the step, droop and dead-time tables from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept), runs the model in Icarus, and compares it with a 256-count transistor staircase. In the run above it took 717, 734 and 672 s at tt, slow_cold and fast_hot, of which the staircase took 625, 639 and 587 s. Its agreement is in the table above.
+
+### Faults
+
+Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, were caught in the run above: Cp drawn at the wrong size in the pixel's layout script (LVS), the Cp reset switch MNR drawn 0.3/8 µm instead of 1/0.6 µm (period row, 10.3 to 13.9% against 5%), and the replica's VG compensation capacitor drawn at a tenth of its size (VG loop margin, 14.9 to 17.7° against 45°). The weak reset switch also moves the model's step table at mid-scale from 3.589 to 5.287 mV at tt (`signoff sim` of the model bench on a patched copy of commit 423a9f8, 2026-12-24, extracted), while the model still follows the patched pixel within 0.20 LSB.
+
+### Noise and power split
+
+The reset noise of C and Cp is an estimate from .noise and kT/C, because transient runs carry no device noise (doc/noise.rst). At full scale the reset noise of C, 256 counts of Cp's reset noise and the read noise together come to 0.049 to 0.050 LSB rms at the three corners (`signoff sim` of the noise bench, 2026-12-24, commit e872840, extracted). The pixel's 101.7 µW at tt on the schematic leaves splits into 43.1 µW for the quench and 58.6 µW for the shaper, with the counter and the deselected follower near zero (`signoff sim` of the powersplit bench, same commit, schematic). CI does not run these two benches, because no row uses them.
 
 ### Open rows
 
@@ -94,34 +107,34 @@ The crossings of the specification's ranges (3.0 V hot, 3.6 V cold and the oppos
 
 - **power**: 220.7 µW at tt against 150 µW (extracted; 101.7 µW on the schematic). The same deck on a copy of the extracted netlist without its wiring capacitors draws 85.2 µW, so about 235 fF of drawn wiring on the nets that switch every count costs 135 µW. No fix has been tried yet (doc/failures.rst).
 - **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.3 to 8.2% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
-- **model**: the real-number model and its bench are not built.
 
-Also pending: the crossings at 105 °C and 3.0 V (dead time 15.5 ns at ff, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the planted circuit faults, the noise estimate, the datasheet, readable schematics, and two column cases that no bench covers yet.
+Also pending: the crossings at 105 °C and 3.0 V (dead time 15.5 ns at ff, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
 
 The settle and column benches reached their operating points only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
 
 ### CI time
 
-The CI run above took 1555 s of wall time on 8 cores; its spec stage, all benches on the extracted cells, took 1468 s. The five longest single simulations, taken from the file times of their run folders, are listed in the following table. All 61 simulations together took about 157 CPU-minutes.
+The CI run above took 1915 s of wall time on 8 cores while other simulations shared the machine; its spec stage, all benches on the extracted cells, took 1562 s and the planted faults 268 s. The five longest single simulations, taken from the file times of their run folders, are listed in the following table. All 64 simulations of the spec stage together took about 200 CPU-minutes.
 
 | Bench | Corner | Time |
 |---|---|---|
-| rearm | slow_cold | 783 s |
-| rearm | tt | 721 s |
-| linearity | slow_cold | 699 s |
-| linearity | tt | 686 s |
-| rearm | fast_hot | 645 s |
+| linearity | slow_cold | 766 s |
+| rearm | slow_cold | 746 s |
+| linearity | tt | 740 s |
+| model | slow_cold | 734 s |
+| rearm | tt | 723 s |
 
 No single run passes 15 minutes, so the rearm bench was not split into a hold-off deck and a recharge deck.
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, Netgen, KLayout, ngspice, Python 3 with pytest, and the sign-off command `signoff`, which runs the benches on the extracted cells and judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, Netgen, KLayout, ngspice, Icarus Verilog, Tcl, Python 3 with pytest, and the sign-off command `signoff`, which runs the benches on the extracted cells and judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `make plots` also needs matplotlib.
 
     make netlists layout        # leaf netlists from xschem, GDS of the three cells
     make check                  # pytest, then signoff run on every configuration, then the pending list
     make crossings JOBS=4       # the crossings, outside CI
     make pictures               # the layout pictures in doc/
+    make plots SPECRUN=DIR      # the datasheet curves in doc/, from the spec folder of a signoff run
 
 One bench at one corner, on the extracted cells:
 
