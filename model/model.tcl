@@ -117,6 +117,33 @@ XDUT      ANODE RST_N SEL EXP VG VC COL VDD VSS   pixel
 "
 }
 
+# ngspice loop that prints OUT as out_0 ... out_COUNT, sampled 1 ns before
+# each photon of a train that starts at FIRST_NS
+proc sampler {count first_ns} {
+    global period_ns
+    return "let base = v(xdut.out)\[0\]
+let n = 0
+while n <= $count
+  let at_time = ([expr {$first_ns - 1}] + n * $period_ns) * 1n
+  let offset = v(xdut.out) - base
+  let sample = 1e99
+  meas tran sample find offset at=\$&at_time
+  let base = base + sample
+  set name = out_\$&n
+  let \$name = base
+  print \$name"
+}
+
+# Reset released, exposure open and row selected, all held
+proc held_controls {} {
+    return "VRST      rst_source  0  {vdd}
+RRST      rst_source  RST_N  1k
+VEXP      exp_source  0  {vdd}
+REXP      exp_source  EXP    1k
+VSEL      sel_source  0  {vdd}
+RSEL      sel_source  SEL    1k"
+}
+
 #--- transistor staircase -----------------------------------------------------------
 # The linearity bench's drive: reset, exposure and select through 1 kohm,
 # photons every 20 ns from 600 ns, each count sampled 1 ns before the next.
@@ -137,17 +164,7 @@ set num_threads=1
 set numdgt=10
 save v(xdut.out)
 run
-let base = v(xdut.out)\[0\]
-let n = 0
-while n <= $counts
-  let at_time = ([expr {$first_ns - 1}] + n * $period_ns) * 1n
-  let offset = v(xdut.out) - base
-  let sample = 1e99
-  meas tran sample find offset at=\$&at_time
-  let base = base + sample
-  set name = out_\$&n
-  let \$name = base
-  print \$name
+[sampler $counts $first_ns]
   let n = n + 1
 end
 .endc
@@ -179,12 +196,7 @@ for {set i 0} {$i < $levels} {incr i} {
     set level [expr {$out_first + 1.5 * $lsb - $i * ($out_first - $out_last) / ($levels - 1.0)}]
     set body [rig "steps $i"]
     append body "
-VRST      rst_source  0  {vdd}
-RRST      rst_source  RST_N  1k
-VEXP      exp_source  0  {vdd}
-REXP      exp_source  EXP    1k
-VSEL      sel_source  0  {vdd}
-RSEL      sel_source  SEL    1k
+[held_controls]
 VTRIG     TRIG  0  PULSE(0 1 ${photon_ns}n 50p 50p 0.2n ${period_ns}n $windows)
 VLEVEL    vex_level   0  {vex}
 
@@ -198,27 +210,17 @@ set numdgt=10
 save v(xdut.out) v(ANODE) v(vex_level)
 run
 let level_low = 0.1 * v(vex_level)\[0\]
-let base = v(xdut.out)\[0\]
-let k = 0
-while k <= $windows
-  let at_time = ([expr {$photon_ns - 1}] + k * $period_ns) * 1n
-  let offset = v(xdut.out) - base
-  let sample = 1e99
-  meas tran sample find offset at=\$&at_time
-  let base = base + sample
-  set name = out_\$&k
-  let \$name = base
-  print \$name
-  if k > 0
+[sampler $windows $photon_ns]
+  if n > 0
     let recharged = 1e99
     let from_time = at_time - [expr {$period_ns - 0.5}]n
     meas tran recharged when v(ANODE)=\$&level_low fall=1 from=\$&from_time
     let dead = (recharged - from_time) * 1e9 - 0.5
-    set name = dead_\$&k
+    set name = dead_\$&n
     let \$name = dead
     print \$name
   end
-  let k = k + 1
+  let n = n + 1
 end
 .endc
 .end
@@ -259,12 +261,7 @@ foreach point $table guess $guesses {
     set i [llength $rows]
     set body [rig "droop $i"]
     append body "
-VRST      rst_source  0  {vdd}
-RRST      rst_source  RST_N  1k
-VEXP      exp_source  0  {vdd}
-REXP      exp_source  EXP    1k
-VSEL      sel_source  0  {vdd}
-RSEL      sel_source  SEL    1k
+[held_controls]
 VTRIG     TRIG  0  0
 
 $guess
