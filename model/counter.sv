@@ -34,16 +34,21 @@ module counter #(
         return i;
     endfunction
 
+    // Icarus passes no arrays to functions, so each table gives its two points
+    function automatic real between(input real low, input real high, input int i, input real v);
+        return low + (high - low) * (v - level[i]) / (level[i + 1] - level[i]);
+    endfunction
+
     function automatic real step_at(input real v);
         int i;
         i = segment(v);
-        return step[i] + (step[i + 1] - step[i]) * (v - level[i]) / (level[i + 1] - level[i]);
+        return between(step[i], step[i + 1], i, v);
     endfunction
 
     function automatic real droop_at(input real v);
         int i;
         i = segment(v);
-        return droop[i] + (droop[i + 1] - droop[i]) * (v - level[i]) / (level[i + 1] - level[i]);
+        return between(droop[i], droop[i + 1], i, v);
     endfunction
 
     //--- table file --------------------------------------------------------------

@@ -9,7 +9,6 @@ set root    [pwd]
 set dir     $env(SIGNOFF_DIR)
 set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
-set vex     $env(SIGNOFF_VEX)
 
 #--- comparison run -------------------------------------------------------------
 set counts      256
