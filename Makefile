@@ -2,6 +2,7 @@
 # Makefile  Netlists, tests and sign-off for moscount
 #------------------------------------------------------------------------------
 
+SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -52,12 +53,15 @@ test:
 	python3 -m pytest -q tests
 
 # Every configuration is run whole; SIGNOFF FAIL or ERROR stops the build.
+# bash's time counts the CPU of every simulation that signoff waits for.
 signoff: netlists layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "=== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  TIMEFORMAT="cpu $$config: %U s user, %S s system, %R s wall"; \
+	  time signoff run $$config || status=1; \
 	done; \
+	echo "=== CPU time by stage"; python3 scripts/ci_time.py build/signoff || status=1; \
 	echo "=== signoff/pending"; cat signoff/pending; exit $$status
 
 check: netlists test signoff

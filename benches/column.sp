@@ -15,7 +15,7 @@ RSUPPLYA  vdd_sourceA  VDDA       0.5
 CSUPPLYA  VDDA         0          200p
 IREPA     VDDA         IREPA      20u
 IBNA      VDDA         IBNA       10u
-XCOLA     IREPA IBNA VGA VCA COLA VDDA VSS   column
+XCOLA     IREPA IBNA VGA VCA VBNA COLA VDDA VSS   column
 CCOLA     COLA         VSS        2p
 XLINEGA   VGA  vga1 vga2 vga3 vga_far  line
 XLINECA   VCA  vca1 vca2 vca3 vca_far  line
@@ -55,7 +55,7 @@ RSUPPLYB  vdd_sourceB  VDDB       0.5
 CSUPPLYB  VDDB         0          200p
 IREPB     VDDB         IREPB      20u
 IBNB      VDDB         IBNB       10u
-XCOLB     IREPB IBNB VGB VCB COLB VDDB VSS   column
+XCOLB     IREPB IBNB VGB VCB VBNB COLB VDDB VSS   column
 CCOLB     COLB         VSS        2p
 XLINEGB   VGB  vgb1 vgb2 vgb3 vgb_far  line
 XLINECB   VCB  vcb1 vcb2 vcb3 vcb_far  line

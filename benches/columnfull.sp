@@ -23,7 +23,7 @@ RSUPPLYB  vdd_sourceB  VDDB       0.5
 CSUPPLYB  VDDB         0          200p
 IREPB     VDDB         IREPB      20u
 IBNB      VDDB         IBNB       10u
-XCOLB     IREPB IBNB VGB VCB COLB VDDB VSS   column
+XCOLB     IREPB IBNB VGB VCB VBNB COLB VDDB VSS   column
 CCOLB     COLB         VSS        2p
 XLINEGB   VGB  vgb1 vgb2 vgb3 vgb_far  line
 XLINECB   VCB  vcb1 vcb2 vcb3 vcb_far  line
@@ -42,7 +42,7 @@ RSUPPLYC  vdd_sourceC  VDDC       0.5
 CSUPPLYC  VDDC         0          200p
 IREPC     VDDC         IREPC      20u
 IBNC      VDDC         IBNC       10u
-XCOLC     IREPC IBNC VGC VCC COLC VDDC VSS   column
+XCOLC     IREPC IBNC VGC VCC VBNC COLC VDDC VSS   column
 CCOLC     COLC         VSS        2p
 
 * One real pixel sits at the far end. The other 63 fire at the same instant,

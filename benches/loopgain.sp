@@ -25,7 +25,7 @@ IREP      VDD         IREP       20u
 * Each loop is broken between its pass device and the line (Middlebrook's
 * double injection): a series voltage source and a current into the driver
 * side.
-XREP      IREP VG VC VDD VSS vg_drive vc_drive   replica
+XREP      IREP VG VC VBN VDD VSS vg_drive vc_drive   replica
 VZG       VG          vg_drive   DC 0  AC {vg_volts}
 IZG       0           vg_drive   DC 0  AC {vg_amps}
 VZC       VC          vc_drive   DC 0  AC {vc_volts}
@@ -37,10 +37,10 @@ IZC       0           vc_drive   DC 0  AC {vc_amps}
 * decoupling, and 64 latched pixels stall the operating point.
 XLINEG    VG  vg1 vg2 vg3 vg4  line
 XLINEC    VC  vc1 vc2 vc3 vc4  line
-XP1       anode1 RST_N SEL EXP vg1 vc1 COL VDD VSS  pixel
-XP2       anode2 RST_N SEL EXP vg2 vc2 COL VDD VSS  pixel
-XP3       anode3 RST_N SEL EXP vg3 vc3 COL VDD VSS  pixel
-XP4       anode4 RST_N SEL EXP vg4 vc4 COL VDD VSS  pixel
+XP1       anode1 RST_N SEL EXP vg1 vc1 COL VDD VSS   pixel
+XP2       anode2 RST_N SEL EXP vg2 vc2 COL VDD VSS   pixel
+XP3       anode3 RST_N SEL EXP vg3 vc3 COL VDD VSS   pixel
+XP4       anode4 RST_N SEL EXP vg4 vc4 COL VDD VSS   pixel
 
 *--- column load and controls ------------------------------------------------------
 IBN       VDD         IBN        10u

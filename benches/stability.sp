@@ -13,7 +13,7 @@ VGROUND   VSS         0          0
 *--- column ---------------------------------------------------------------------
 IREP      VDD         IREP       20u
 IBN       VDD         IBN        10u
-XCOL      IREP IBN VG VC COL VDD VSS   column
+XCOL      IREP IBN VG VC VBN COL VDD VSS   column
 CCOL      COL         VSS        2p
 
 *--- loads ----------------------------------------------------------------------

@@ -21,6 +21,10 @@ T {feeds VC through VCD, backs off as pixels return charge} 4460 90 0 0 0.2 0.2 
 T {zero of the VC loop} 5080 195 0 0 0.2 0.2 {}
 T {CVC1 to CVC7, about 7 pF from VC to VG, so VC moves with VG} 5690 860 0 0 0.2 0.2 {}
 T {MIMs are split into 26 um x 27 um pieces so the replica fits the 32 um column pitch} 5690 -160 0 0 0.2 0.2 {}
+T {VBN for the starved stages} 3090 600 0 0 0.3 0.3 {}
+T {1.6 x MPB for 16 uA, 5 um long like MPB} 3260 690 0 0 0.2 0.2 {}
+T {four 1u/2u fingers at 4 uA each, the pixel's starved device copies one} 3260 840 0 0 0.2 0.2 {}
+T {about 10 pF of gate, holds VBN while 64 pixels kick it; 5 um fingers keep its channel fast} 4160 840 0 0 0.2 0.2 {}
 N 120 400 130 400 {lab=VSS}
 N 130 400 130 430 {lab=VSS}
 N 130 430 120 430 {lab=VSS}
@@ -174,6 +178,27 @@ N 5690 720 8630 720 {lab=VG}
 N 5690 840 8630 840 {lab=VC}
 N -60 -60 0 -60 {lab=VDD}
 N -60 560 0 560 {lab=VSS}
+N 3170 700 3180 700 {lab=VDD}
+N 3180 700 3180 670 {lab=VDD}
+N 3180 670 3170 670 {lab=VDD}
+N 3170 670 3170 650 {lab=VDD}
+N 3090 700 3130 700 {lab=PB}
+N 3170 730 3170 820 {lab=VBN}
+N 3130 850 3130 780 {lab=VBN}
+N 3130 780 3170 780 {lab=VBN}
+N 3170 850 3180 850 {lab=VSS}
+N 3180 850 3180 880 {lab=VSS}
+N 3180 880 3170 880 {lab=VSS}
+N 3170 880 3170 890 {lab=VSS}
+N 3170 760 3980 760 {lab=VBN}
+N 3980 760 3980 850 {lab=VBN}
+N 3980 850 4030 850 {lab=VBN}
+N 3980 760 4400 760 {lab=VBN}
+N 4070 820 4100 820 {lab=VSS}
+N 4100 820 4100 880 {lab=VSS}
+N 4070 850 4100 850 {lab=VSS}
+N 4070 880 4100 880 {lab=VSS}
+N 4070 880 4070 890 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MNREF w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MNGT w=10u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1350 400 0 0 {name=MNXG w=40u l=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -251,3 +276,12 @@ C {lab_pin.sym} 5690 720 0 0 {name=l26 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 5690 840 0 0 {name=l27 sig_type=std_logic lab=VC}
 C {vdd.sym} 0 -60 0 0 {name=l28 lab=VDD global=false}
 C {gnd.sym} 0 560 0 0 {name=l29 lab=VSS global=false}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3150 700 0 0 {name=MPVB w=32u l=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3150 850 0 0 {name=MNVB w=4u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4050 850 0 0 {name=MCVB w=480u l=5u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {opin.sym} 4400 760 0 0 {name=p8 lab=VBN}
+C {vdd.sym} 3170 650 0 0 {name=l30 lab=VDD global=false}
+C {lab_pin.sym} 3090 700 0 0 {name=l31 sig_type=std_logic lab=PB}
+C {gnd.sym} 3170 890 0 0 {name=l32 lab=VSS global=false}
+C {gnd.sym} 4070 890 0 0 {name=l33 lab=VSS global=false}
+C {lab_wire.sym} 3300 760 0 0 {name=l34 sig_type=std_logic lab=VBN}

@@ -119,6 +119,7 @@ set vc_x     {9.0 12.0}
 set vgd_x    {15.0 18.0}
 set vcd_x    {20.0 23.0}
 set irep_x   {12.0 13.0}
+set vbn_x    {24.6 25.4}
 
 #--- MIM stack -----------------------------------------------------------------
 # Rows from the bottom. The 26 x 27 pieces lie on their side (w 27, l 26),
@@ -544,6 +545,122 @@ foreach {net x y1 turn} [list VGD 21.8 [expr {$pp_y + 0.44}] 3.0 VCD 22.5 $f_y 2
   vwire 4 $x2 $y $y2
 }
 
+#--- VBN mirror and decoupling ---------------------------------------------------
+# Under the MIM pieces below the IREP mirror, from the top: MPVB, the diode
+# MNVB and the gate capacitor MCVB. VBN rises to the top edge on its own
+# Metal3 track, at the x where the pixel carries it.
+lassign $vbn_x x1 x2
+set vbn_c  [expr {($x1 + $x2) / 2.0}]
+
+# MPVB lies turned like MPB, two fingers between dummies, sources to the
+# right onto the ring under the VDD line. Stripes from the bottom: VDD VDD
+# VBN VDD VDD.
+set v_x      21.4
+set v_y      446.3
+set v_gate   [expr {$v_x - 8.205}]
+set v_src    [expr {$v_x + 7.9}]
+set v_ring_l [expr {$v_gate - 1.295}]
+set v_ring_r 29.95
+set v_ring_b [expr {$v_y - 11.51}]
+set v_ring_t [expr {$v_y + 11.51}]
+device MPVB sg13_hv_pmos $v_x $v_y 270 {*}[hv 16 5 4 conn_gates 0]
+foreach k {-2 -1 1 2} {
+  set y [expr {$v_y + 5.38 * $k}]
+  rect m1 $v_src [expr {$y - 0.13}] [expr {$v_ring_r + 0.23}] [expr {$y + 0.13}]
+}
+ring n $v_ring_l $v_ring_b [expr {$v_ring_r + 0.3}] $v_ring_t
+rect nwell [expr {$v_ring_l - 0.62}] [expr {$v_ring_b - 0.62}] \
+           [expr {$v_ring_r + 0.92}] [expr {$v_ring_t + 0.62}]
+foreach y [list [expr {$v_ring_b + 0.15}] $v_y [expr {$v_ring_t - 0.15}]] {
+  stack 1 3 [expr {$v_ring_r + 0.15}] $y
+}
+
+# PB bar, dummy gates onto their outer diffusions
+rect m1 [expr {$v_ring_l + 0.6}] [expr {$v_y - 5.17}] [expr {$v_gate + 0.16}] [expr {$v_y + 5.17}]
+rect m1 $v_gate [expr {$v_y - 10.89}] [expr {$v_gate + 0.45}] [expr {$v_y - 10.5}]
+rect m1 $v_gate [expr {$v_y + 10.5}] [expr {$v_gate + 0.45}] [expr {$v_y + 10.89}]
+set x [expr {$v_ring_l + 0.9}]
+via 1 $x $v_y
+hwire 2 $trunk(PB) $x $v_y
+tap PB $v_y
+
+# Drain to the VBN track
+stack 1 3 $vbn_c $v_y
+set vbn_reach [list $v_y]
+
+# MNVB upright in 1 um fingers, gates below, with a dummy at each end.
+# Stripes: VSS VBN VSS VBN VSS.
+set d_x    16.0
+set d_y    430.5
+set d_tap  [expr {$d_y + 1.1}]
+device MNVB   sg13_hv_nmos $d_x $d_y 0 {*}[hv 1 2 4 topc 0 botc 1]
+device MNVBDL sg13_hv_nmos [expr {$d_x - 6.55}] $d_y 0 {*}[hv 1 2 1 topc 0 botc 1]
+device MNVBDR sg13_hv_nmos [expr {$d_x + 6.55}] $d_y 0 {*}[hv 1 2 1 topc 0 botc 1]
+
+# Tap above, sources and dummies onto it
+tie p [expr {$d_x - 8.1}] $d_tap [expr {$d_x + 8.1}] [expr {$d_tap + 0.3}]
+set stripes {}
+foreach k {-4.76 0.0 4.76} { lappend stripes [expr {$d_x + $k}] }
+foreach s {-1 1} {
+  set xd [expr {$d_x + $s * 6.55}]
+  lappend stripes [expr {$xd - 1.19}] [expr {$xd + 1.19}]
+  set xo [expr {$xd + $s * 1.19}]
+  rect m1 [expr {$xo - $s * 0.46}] [expr {$d_y - 0.705}] [expr {$xo + $s * 0.13}] [expr {$d_y - 0.3}]
+}
+foreach xs $stripes {
+  rect m1 [expr {$xs - 0.13}] [expr {$d_y + 0.4}] [expr {$xs + 0.13}] [expr {$d_tap + 0.2}]
+}
+set x [expr {$d_x - 6.55}]
+set y [expr {$d_tap + 0.15}]
+via 1 $x $y
+hwire 2 $x 1.6 $y
+via 2 1.6 $y
+
+# Drains onto the gate bar, one of them to the track
+foreach k {-2.38 2.38} {
+  set x [expr {$d_x + $k}]
+  rect m1 [expr {$x - 0.13}] [expr {$d_y - 0.6}] [expr {$x + 0.13}] [expr {$d_y - 0.3}]
+}
+set x [expr {$d_x + 2.38}]
+set y [expr {$d_y + 0.1}]
+via 1 $x $y
+hwire 2 $x $vbn_c $y
+via 2 $vbn_c $y
+lappend vbn_reach $y
+
+# MCVB lies turned like the IREP mirror, 24 fingers of 20 x 5 um in a ring
+# of ties, drains and sources onto the left side under the VSS line, gates
+# to the right. Five-micron fingers keep the channel's time constant near
+# 0.4 ns, short against a window.
+set k_x      12.095
+set k_y      362.0
+set k_n      24
+set k_half   [expr {$k_n * 5.38 / 2.0}]
+set k_stripe [expr {$k_x - 10.025}]
+set k_gate   [expr {$k_x + 10.045}]
+set k_tap    [expr {$k_x - 10.825}]
+device MCVB sg13_hv_nmos $k_x $k_y 90 {*}[hv 20 5 $k_n]
+ring p $k_tap [expr {$k_y - $k_half - 0.95}] [expr {$k_gate + 1.06}] [expr {$k_y + $k_half + 0.95}]
+for {set j 0} {$j <= $k_n} {incr j} {
+  set y [expr {$k_y + $k_half - 5.38 * $j}]
+  rect m1 [expr {$k_tap + 0.07}] [expr {$y - 0.13}] $k_stripe [expr {$y + 0.13}]
+  if {$j % 6 == 0} { stack 1 3 [expr {$k_tap + 0.15}] $y }
+}
+
+# Gate bar to the VBN track between stripes
+for {set j 1} {$j < $k_n} {incr j 4} {
+  set y [expr {$k_y + $k_half - 5.38 * $j - 2.69}]
+  set x [expr {$k_gate + 0.08}]
+  stack 1 2 $x $y
+  hwire 2 $x $vbn_c $y
+  via 2 $vbn_c $y
+  lappend vbn_reach $y
+}
+
+# Track from the lowest tap to the top edge
+set ys [lsort -real $vbn_reach]
+rect m3 [lindex $vbn_x 0] [expr {[lindex $ys 0] - 0.2}] [lindex $vbn_x 1] $height
+
 #--- trunks ----------------------------------------------------------------------
 foreach net [array names trunk] {
   set ys [lsort -real $reach($net)]
@@ -559,7 +676,7 @@ foreach y {520.0 540.0 560.0 580.0} {
 
 #--- ports and outline ---------------------------------------------------------
 set y [expr {$height - 1.0}]
-foreach {net layer} {VSS m3 VDD m3 VG m7 VC m7 VGD m7 VCD m7} {
+foreach {net layer} {VSS m3 VDD m3 VG m7 VC m7 VGD m7 VCD m7 VBN m3} {
   lassign [set [string tolower $net]_x] x1 x2
   port_label $net $layer $x1 $y $x2 $height
 }
@@ -568,7 +685,8 @@ port_label IREP m3 $x1 0 $x2 1.0
 
 set mirror [list 1.0 [expr {$n_bottom - 1.0}] 12.9 [expr {$n_top + 1.0}]]
 set upper  [list 4.2 [expr {$c_y - 1.5}] 31.2 [expr {$ring_t + 1.3}]]
-property MASKHINTS_THKOX    [concat $mirror $upper]
+set lower  [list 1.0 [expr {$k_y - $k_half - 1.5}] 31.2 [expr {$v_ring_t + 0.92}]]
+property MASKHINTS_THKOX    [concat $lower $mirror $upper]
 property MASKHINTS_EXTBLOCK $extblock
 property FIXED_BBOX         "0 0 $width $height"
 
