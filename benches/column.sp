@@ -6,6 +6,11 @@ moscount column
 .include spad.inc
 .include line.inc
 
+* Two drawn columns at slow_cold, each with its VBN mirror, find no operating
+* point with the configuration's 1 Tohm shunt; 10 Gohm settles them. It leaks
+* the same from OUT in both columns, which the comparison cancels.
+.option rshunt=1e10
+
 VGROUND   VSS         0          0
 VHV       hv_source   0          {15.5 + vex}
 

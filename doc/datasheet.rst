@@ -134,6 +134,12 @@ The column cells' ports are listed in the following table.
      - output
      - Column levels for the pixels.
    * - replica
+     - VBN
+     - output
+     - Bias line for current-starved timing stages, the gate voltage of a
+       1/2 µm nmos copy at 4 µA (0.94 to 1.05 V over the corners). No pixel
+       of this revision uses it yet.
+   * - replica
      - VGD, VCD
      - analog
      - Loop break points. They are tied to VG and VC in use and opened only

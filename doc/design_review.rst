@@ -364,3 +364,130 @@ working by reading only. Its findings are listed in the following table.
      - The replica's 80 µm × 80 µm MIM breaks rule MIM.g.
      - Every replica MIM is split into 26 µm × 27 µm pieces.
      - ``signoff run signoff/replica.toml`` (DRC)
+
+7 Review of the drawn core and of revision 4
+--------------------------------------------
+
+The findings that the lean timing chain answers are covered as listed in the
+following table. The chain was built and drawn, but it is not part of this
+revision (failure notes, section 7), so each row names the run on the lean
+work (commit 326c9e3, not in this repository's history) and the pending item
+that stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Id
+     - Fix
+     - Test or run
+   * - E1
+     - Quench and shaper rebuilt on VBN-starved stages with restoring
+       stages instead of full CMOS gates on ramps, no rppd timer and no
+       always-on pull-up (26 and 41 devices, 7 and 11 nets switching every
+       count), and a pixel redrawn in signal-flow order.
+     - power bench at tt on the lean pixel: 111.4 µW extracted, 49.4 µW on
+       the schematic (powersplit: quench 19.9 µW, shaper 29.6 µW). Not in
+       this revision, so the power row stays pending at 220.7 µW.
+   * - E2
+     - Hold-off, recharge pulse and window timed by 4 µA copies of a
+       column reference instead of long-L stages.
+     - deadtime bench on the lean pixel: 8.64 ns at tt and 9.19 ns at
+       105 °C and 3.0 V (extracted); 5.3 to 7.3 ns at the three corners
+       and at 105 °C and 3.0 V on the schematic. The own rows at 105 °C
+       and 3.0 V come with the chain; pending ``crossing_hot_3v0``.
+   * - F2
+     - A filter in each block, an nmos of 0.3/10 µm with its gate at VDD
+       and a 5/4 µm nmos capacitor (about 18 ns at tt).
+     - columnfull bench with the pixel's VBN current copied 63 times: the
+       far pixel's window 6.2% shorter without the filter and 0.63% with
+       it (tt, schematic). Not drawn; pending ``lean_timing_chain``.
+   * - F5
+     - Switching capacitance budgeted at 160 fF a count with the feedback
+       legs starved.
+     - The lean tile's switching nets carry 96 fF of wiring, 40 fF of it
+       between switching nets; crowbar is about 3.0 µW in the shaper and
+       2.4 to 2.7 µW in the quench (scratch decks). The 100 µW target was
+       missed at 111.4 µW (extracted).
+
+8 Review of the lean timing chain
+---------------------------------
+
+The new quench and shaper schematics and the replica's VBN mirror were given
+with the specification and the plan to one reviewer who had no part in
+them, working by reading with short scratch runs. The mirror had already
+been drawn when the review began, and the lean pixel's rows were drawn from
+the quench before the review ended; no finding changes the mirror's
+devices. Every figure is from the schematic. The findings are listed in the
+following table. None is fixed in this revision, because the chain did not
+land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - G1
+     - serious
+     - WIN still takes 10 to 15 fC a window from VG, because the top-up
+       from VG opens once WIN passes about 1.3 to 1.6 V. A column firing
+       at once missed 2% at slow_cold through the VG and VC term alone.
+     - The VGW line of the plan's section 4.6, with the top-up closing only
+       the last 40 mV.
+     - columnfull at every corner with VG's charge a window printed;
+       pending ``column_full``
+   * - G2
+     - serious
+     - 64 pixels firing at once shorten every window by 6.0 to 6.7%
+       through VBN, against the 1% target.
+     - The per-pixel filter of F2 (0.63% at tt, schematic).
+     - columnfull ``window_shift64_pct``; pending ``lean_timing_chain``
+   * - G3
+     - serious
+     - The delay after which a second photon counts is 9.0 ns at ss,
+       105 °C, 3.0 V against a dead time of 7.4 ns, and 4.8 ns at
+       fast_hot against 5.4 ns: a photon during the recharge is lost at
+       the slow corners, while at tt it stays latched and counts.
+     - End the recharge once the anode is down, with the starved timer as
+       the backstop, and take the model's loss rule from the rearm sweep.
+     - rearm printing the first counted delay; model record with pairs
+       either side of it
+   * - G4
+     - serious
+     - VBN and its decoupling sit on the replica's VSS while each starved
+       source is the pixel's own VSS, so 7 mV of VSS drop at the far
+       pixel cuts its starved currents by 2.8 to 4.0% (hand figure).
+     - A quiet ground for the mirror and the starved sources, or local
+       VBN-to-VSS capacitance, which the F2 filter provides.
+     - columnfull with the drawn VDD and VSS line resistance; pending
+       ``column_real_pixels``
+   * - G5
+     - serious
+     - WIN reaches VG − 10 mV only 1.2 to 1.9 ns after its half rise, so
+       the step follows the window width 0.25 to 0.5 per unit.
+     - A faster top-up. This is the cause of the lean tile's step spread
+       (failure notes, section 7).
+     - windowsweep at the crossings; tile row at three corners
+   * - G6
+     - serious
+     - CRST and WIN_N float at the window's close, and WIN's fall kicks
+       them 0.56 to 0.68 V and 0.29 to 0.33 V below VSS, so MPT's peak
+       VGS reaches 3.93 V at ff, −40 °C, 3.6 V.
+     - An nmos gated by WIN beside MNCR and beside MNNL.
+     - linearity printing vgs_peak_v and b_margin_mv at fast_hot and the
+       crossings
+   * - G7
+     - minor
+     - WIN passes VG by 24 to 34 mV at the close, about 1% of a step on c.
+     - Turn MPVT off before MPV's gate moves.
+     - window bench with WIN's peak over VG
+   * - G8
+     - minor
+     - The rearm bench's partial figure read 1.99% at tt against 2% from
+       one sweep point, whose neighbours at 0.01 ns read 0.2 to 0.4%.
+     - A finer time step around the second window.
+     - rearm bench

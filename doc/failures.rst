@@ -290,3 +290,76 @@ row ``column_full`` are the first three.
        pitch for the nets that switch every count) or fewer switching
        nodes, and every extracted row judged again after it. The row
        stays in the pending list with its figure.
+
+7 Lean timing chain
+-------------------
+
+The quench and the shaper were rebuilt with the hold-off, the recharge pulse
+and the window timed by stages starved from a column bias VBN, and the pixel
+was redrawn for them. The replica's VBN mirror is part of this revision; the
+new quench, shaper and pixel tile are not, because the extracted tile missed
+rows that the released pixel meets. The failures met on the way are listed
+in the following table. Schematic figures of the quench and shaper come from
+``signoff sim`` of the project's benches on those cells; figures marked
+scratch come from decks outside the repository and cannot be repeated from
+it. Extracted figures come from ``signoff sim`` on the redrawn tile (lean
+work at commit 326c9e3, not in this repository's history, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Attempt 1 at the power row. The redrawn lean pixel drew 111.4 µW at
+       tt (extracted), inside the 150 µW limit but over the 100 µW target,
+       and its tile step over 32 counts was 2.63, 3.40 and 4.23 mV at
+       slow_cold, tt and fast_hot, against the own row's 3.01 to 4.41 mV.
+     - The step's spread over the corners grew from 1.40 to 1.61, beyond
+       the 1.465 that the row allows, so no Cp trim fits. The extracted
+       window is longest at fast_hot, and the step follows the window
+       width 0.25 to 0.5 per unit (review finding G5), because WIN
+       reaches VG only 1.2 to 1.9 ns after its half rise through the two
+       series pmos MPV and MPVT (schematic, scratch).
+     - Not fixed in this revision. Widening MPV and MPVT to 1 µm moved
+       the schematic spread only from 1.545 to 1.52 (tile bench,
+       schematic). The window stage must stop lengthening with
+       temperature, and WIN must be flat at VG well before the close.
+   * - The extracted window was 5.11, 5.78 and 6.34 ns at slow_cold, tt and
+       fast_hot against the own row's 2 to 5 ns (3.07 ns at tt on the
+       schematic).
+     - Wiring on the ramp node (3.6 fF) and on open_n and open (9.1 fF
+       each) slowed the ramp and the latch's clear.
+     - Not fixed in this revision. The ramp node needs more intentional
+       capacitance against its wiring, or a shorter route.
+   * - With the recharge switch MN3 at 0.6 µm, a photon 7 ns after the
+       first was absorbed without a count (secondstep bench on a scratch
+       variant, schematic).
+     - A photon during the recharge pulse left the SPAD out of latch
+       before the recharge ended.
+     - MN3 at 1 µm sinks more than the SPAD's latch current, so such a
+       photon stays latched until the recharge ends and is then counted.
+   * - Without a snap device the recharge set softly and its width was no
+       longer set by the starved stage (scratch).
+     - The set's regeneration waited on the starved current.
+     - MNF bypasses the starved device once recharge rises.
+   * - A soft end of the recharge let a photon near it leave a runt and a
+       2.3% partial step (rearm bench, schematic, scratch variant).
+     - The recharge fell slowly through INV2's threshold.
+     - MNE ends the recharge sharply when rearm rises.
+   * - Without an anode keeper the anode powered up at 0.5 V and the pixel
+       was not armed (powerup bench, schematic, scratch variant).
+     - Nothing held the anode low after the supply ramp.
+     - MNK, gated by anode_n, holds a recharged anode at VSS.
+   * - A column firing at once shortened the far pixel's window by 6.2% at
+       tt (columnfull bench with the pixel's VBN current copied 63 times,
+       schematic).
+     - Every starved device's drain swing kicks VBN, about 4.3 fC a pixel
+       a count.
+     - A filter in each block (an nmos of 0.3/10 µm with its gate at VDD
+       and a 5/4 µm nmos capacitor, about 18 ns) brought it to 0.63%
+       (same bench, schematic, scratch netlist). Its four devices did not
+       fit the redrawn tile. With the filter the column's step shift grew
+       from 0.76% to 2.01%, because the shorter windows had been hiding
+       the VG and VC term of review finding G1.

@@ -1,6 +1,6 @@
 # moscount
 
-moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a MIM capacitor C of 0.85 pF (the plan's 1 pF, trimmed on the extracted step). The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column holds VC one copy of the transfer device's gate-source voltage below VG, so the overdrive, and with it the step, follows neither supply nor threshold. Two local loops in the replica keep VG and VC stiff. The metering capacitor Cp returns to VG, and the window line WIN is lifted from VDD before its last part is taken from VG, so a column whose pixels fire together draws little charge from VG. Every device is sg13_hv MOS, rppd or cap_cmim, at 3.0 to 3.6 V, from −40 to 105 °C.
+moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a MIM capacitor C of 0.85 pF (the plan's 1 pF, trimmed on the extracted step). The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column holds VC one copy of the transfer device's gate-source voltage below VG, so the overdrive, and with it the step, follows neither supply nor threshold. Two local loops in the replica keep VG and VC stiff. The replica also makes VBN, the gate voltage of a 4 µA copy, on a column track of its own, for the current-starved timing stages of the next pixel revision; the pixel of this revision does not use it yet. The metering capacitor Cp returns to VG, and the window line WIN is lifted from VDD before its last part is taken from VG, so a column whose pixels fire together draws little charge from VG. Every device is sg13_hv MOS, rppd or cap_cmim, at 3.0 to 3.6 V, from −40 to 105 °C.
 
 The pixel, the column load and the replica are drawn in Magic, and every row of the specification is judged on their extracted netlists. A real-number SystemVerilog model of the counter follows the extracted transistors within 0.36 LSB over 256 counts at every corner. The datasheet is `doc/datasheet.rst`.
 
@@ -16,7 +16,7 @@ The pixel, the column load and the replica are drawn in Magic, and every row of 
  │ recharge          then VG; gated by EXP         MPRST                        │
  │                         ▲ VG, RST_N             ▲ VG, VC, RST_N    ▲ SEL      │
  └─────────────────────────┼───────────────────────┼─────────────────────────────┘
- column:  replica (VG from VDD, looped copies of MNT) ── VG, VC       colload (10 µA) on COL
+ column:  replica (VG from VDD, looped copies of MNT) ── VG, VC, VBN  colload (10 µA) on COL
           bench current IREP                                          bench current IBN
 ```
 
@@ -30,7 +30,7 @@ Each cell is one Magic Tcl script under `layout/` that places the kit's device g
 |---|---|---|---|---|
 | pixel | 32.0 µm | 30.7 µm | 982.4 µm² | against the 1,000 µm² target; C over the transistors, its Metal5 plate on VSS |
 | colload | 32.0 µm | 21.18 µm | 677.8 µm² | one a column |
-| replica | 32.0 µm | 695.46 µm | 22,255 µm² | one a column; most of it is the loops' MIM decoupling, in 26 µm pieces |
+| replica | 32.0 µm | 695.46 µm | 22,255 µm² | one a column; most of it is the loops' MIM decoupling, in 26 µm pieces, with the VBN mirror and its 10 pF of MOS decoupling under the lower pieces |
 
 ![pixel](doc/pixel.png) ![colload](doc/colload.png)
 
@@ -105,10 +105,10 @@ The reset noise of C and Cp is an estimate from .noise and kT/C, because transie
 
 `signoff/pending` lists every row that is missed and every part of the specification not built yet; CI prints it after the runs. The missed rows of the main configuration are:
 
-- **power**: 220.7 µW at tt against 150 µW (extracted; 101.7 µW on the schematic). The same deck on a copy of the extracted netlist without its wiring capacitors draws 85.2 µW, so about 235 fF of drawn wiring on the nets that switch every count costs 135 µW. No fix has been tried yet (doc/failures.rst).
+- **power**: 220.7 µW at tt against 150 µW (extracted; 101.7 µW on the schematic). The same deck on a copy of the extracted netlist without its wiring capacitors draws 85.2 µW, so about 235 fF of drawn wiring on the nets that switch every count costs 135 µW. The first attempt, a lean timing chain on VBN-starved stages with the pixel redrawn for it, drew 111.4 µW on its extracted tile, but the tile's step spread over the corners (2.63 to 4.23 mV over 32 counts) and its window (5.1 to 6.3 ns) missed rows that this pixel meets, so it is not in this revision (doc/failures.rst, section 7; review findings G1 to G8 in doc/design_review.rst, section 8).
 - **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.3 to 8.2% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
 
-Also pending: the crossings at 105 °C and 3.0 V (dead time 15.5 ns at ff, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
+Also pending: the lean timing chain and the own rows at 105 °C and 3.0 V that come with it; the crossings at 105 °C and 3.0 V (dead time 15.5 ns at ff, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
 
 The settle and column benches reached their operating points only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
 
