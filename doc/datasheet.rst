@@ -284,6 +284,19 @@ layout, except the model row, which compares the model with the extracted
 transistors. The verdict of the main configuration was SIGNOFF OPEN, because
 the power row and the project's column row are missed (section 15).
 
+The replica's VBN mirror was added after that run. The same CI run at commit
+63dfe13, with the mirror drawn, gave the same figures to the printed digits
+except these (extracted): DNL 0.030, 0.036 and 0.030 LSB; INL 0.94 LSB at
+slow_cold; step change with period 0.116, 0.131 and 0.078%; step sigma/mean
+2.09%; model 0.122, 0.204 and 0.359 LSB; partial OUT change 0.41, 0.69 and
+0.56%; column of 64 firing at once 8.1% at fast_hot; second-photon step
+0.52, 0.62 and 0.67%; first count after power-up 1.30, 1.58 and 1.20%;
+VG loop margin 59.5°, 52.5° and 69.4°; VC loop margin 68.8°, 63.0° and
+75.1°; VG compensation fault 14.8 to 17.6°; four pixels sharing VG and VC 0.04, 0.11 and
+0.03%. Each triple is
+tt, slow_cold and fast_hot. The powerup bench now starts its exposure
+0.3 µs later, after VBN has settled.
+
 The specification's rows are listed in the following table (extracted,
 worst corner in bold where a row is judged at all three).
 
@@ -982,7 +995,9 @@ which CI prints. They are listed in the following table.
    * - Item
      - State
    * - power
-     - 220.7 µW at tt against 150 µW (section 9). No attempt to cut the drawn wiring is recorded yet.
+     - 220.7 µW at tt against 150 µW (section 9). A lean timing chain on VBN-starved stages drew 111.4 µW on its extracted tile but missed the tile step and window rows there, so it is not in this revision.
+   * - lean_timing_chain, rows_hot_3v0
+     - The lean quench and shaper, and the own rows at 105 °C and 3.0 V that come with them, are not built into this revision.
    * - column_full
      - 7.3 to 8.2% against the project's 2% (section 10), after three recorded attempts.
    * - column_skew, column_real_pixels
@@ -993,3 +1008,5 @@ which CI prints. They are listed in the following table.
      - 1.07 and 1.30 LSB at tt and fast_hot against 1 LSB (section 5.3). It gates nothing.
    * - quench_pmos_terminals, kit_symbol_values
      - Found while the schematics were redrawn: the quench names the VDD side of its pmos devices as drain, and the kit's MIM and rppd symbols show unevaluated value text. Neither changes a netlist.
+   * - ci_cpu_budget
+     - The whole CI run takes about 275 CPU-minutes, against the 150 that let a 2-core machine finish inside 120 minutes.

@@ -47,43 +47,43 @@ Each drawn cell also has a configuration of its own (kind analog, with the locke
 
 ## Results
 
-Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-24 at commit e872840, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the model row compares the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
+Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-24 at commit 63dfe13, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the model row compares the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
 
 The specification's rows are listed in the following table (extracted, worst of the three corners in bold where a row is judged at all three).
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | Mean step over 256 counts | 2.8 to 5.0 mV | 3.59 mV | **3.02 mV** | 4.22 mV | met |
-| DNL at the column, 20 ns period | 0.5 LSB | **0.034 LSB** | 0.030 LSB | 0.028 LSB | met |
-| INL at the column, endpoint fit | 1.5 LSB | 1.07 LSB | 0.95 LSB | **1.30 LSB** | met |
-| INL, stretch | 1.0 LSB | 1.07 LSB | 0.95 LSB | **1.30 LSB** | stretch, missed at tt and fast_hot |
+| DNL at the column, 20 ns period | 0.5 LSB | 0.030 LSB | **0.036 LSB** | 0.030 LSB | met |
+| INL at the column, endpoint fit | 1.5 LSB | 1.07 LSB | 0.94 LSB | **1.30 LSB** | met |
+| INL, stretch | 1.0 LSB | 1.07 LSB | 0.94 LSB | **1.30 LSB** | stretch, missed at tt and fast_hot |
 | Dead time | 15 ns | 11.05 ns | 10.49 ns | **12.27 ns** | met |
-| Step change, 20 to 200 ns period | 5% | **0.120%** | 0.071% | 0.079% | met |
+| Step change, 20 to 200 ns period | 5% | 0.116% | **0.131%** | 0.078% | met |
 | Droop over 20 µs at 105 °C, mid-scale | 2 LSB | 0.048 LSB | 0.038 LSB | **0.076 LSB** | met |
-| Step sigma/mean, 20 fixed mismatch seeds | 3% | 2.08% |  |  | met |
+| Step sigma/mean, 20 fixed mismatch seeds | 3% | 2.09% |  |  | met |
 | Pixel power at 50 Mcps | 150 µW | 220.7 µW |  |  | missed, pending |
 | Start-up armed from both loop states | at least 1 | 1 | 1 | 1 | met |
 | Frame count error, 64 seeded arrivals | 1 count | 0.44 counts |  |  | met |
 | Column gain, last 32 counts | at least 0.7 | 0.816 | **0.808** | 0.822 | met |
 | Column settling at 1 µs into 2 pF, stretch | 0.5 LSB | 0.002 LSB | 0.0001 LSB | **0.013 LSB** | stretch, met |
-| Model against transistors over 256 counts | 1 LSB | 0.128 LSB | 0.213 LSB | **0.355 LSB** | met |
+| Model against transistors over 256 counts | 1 LSB | 0.122 LSB | 0.204 LSB | **0.359 LSB** | met |
 
 The project's own rows are listed in the following table, from the same run (extracted).
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | Rearm, 110 second-photon points, failures | 0 | 0 | 0 | 0 | met |
-| Rearm, largest partial OUT change | 2% | 0.41% | **0.59%** | 0.54% | met |
-| Step shift, 4 pixels sharing VG and VC | 2% | 0.03% | **0.13%** | 0.00% | met |
-| Step shift, 64 pixels firing at once, worst window | 2% | 7.8% | 7.3% | **8.2%** | missed, pending |
+| Rearm, largest partial OUT change | 2% | 0.41% | **0.69%** | 0.56% | met |
+| Step shift, 4 pixels sharing VG and VC | 2% | 0.04% | **0.11%** | 0.03% | met |
+| Step shift, 64 pixels firing at once, worst window | 2% | 7.8% | 7.3% | **8.1%** | missed, pending |
 | Margin of node b inside VSS − 0.2 V to VDD + 0.2 V | at least 0 mV | **29.7 mV** | 33.3 mV | 63.4 mV | met |
 | Window width at WIN's half level | 2 to 5 ns | 3.01 ns | 3.22 ns | **2.88 ns** | met |
-| Step of a second photon, dead time to 20 ns | 2% | 0.49% | 0.62% | **0.70%** | met |
-| First count after power-up and reset | 2% | 1.37% | **1.73%** | 1.27% | met |
+| Step of a second photon, dead time to 20 ns | 2% | 0.52% | 0.62% | **0.67%** | met |
+| First count after power-up and reset | 2% | 1.30% | **1.58%** | 1.20% | met |
 | VG overshoot after an 83 µA step | 20% | 0.0% | 0.0% | 0.0% | met |
 | VC overshoot after an 11.5 µA step | 20% | 0.0% | 0.0% | 0.0% | met |
-| Phase margin of the VG loop (crossover) | at least 45° | 59.6° (8.5 MHz) | **52.5° (9.6 MHz)** | 69.5° (7.0 MHz) | met |
-| Phase margin of the VC loop (crossover) | at least 45° | 69.6° (36 MHz) | **63.9° (43 MHz)** | 75.8° (29 MHz) | met |
+| Phase margin of the VG loop (crossover) | at least 45° | 59.5° (8.5 MHz) | **52.5° (9.6 MHz)** | 69.4° (7.0 MHz) | met |
+| Phase margin of the VC loop (crossover) | at least 45° | 68.8° (36 MHz) | **63.0° (43 MHz)** | 75.1° (29 MHz) | met |
 
 The peak VGS magnitude of the full-swing devices is reported by the deadtime and linearity benches. It reaches 3.77 V at fast_hot and 3.49 V at tt, above the kit's 3.3 V rating, because the avalanche edge lifts the gate of MN2 above VDD and the 3.6 V corner exceeds the rating by 0.3 V.
 
@@ -91,11 +91,11 @@ The crossings of the specification's ranges were run outside CI by `make crossin
 
 ### Model
 
-`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. Each photon that finds the pixel armed takes step(OUT), OUT droops by droop(OUT) between events, and a photon inside the dead time is lost and restarts the hold-off. The command bench `model/model.tcl` builds the step, droop and dead-time tables from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept), runs the model in Icarus, and compares it with a 256-count transistor staircase. In the run above it took 717, 734 and 672 s at tt, slow_cold and fast_hot, of which the staircase took 625, 639 and 587 s. Its agreement is in the table above.
+`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. Each photon that finds the pixel armed takes step(OUT), OUT droops by droop(OUT) between events, and a photon inside the dead time is lost and restarts the hold-off. The command bench `model/model.tcl` builds the step, droop and dead-time tables from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept), runs the model in Icarus, and compares it with a 256-count transistor staircase. In the run above it took 958 s at tt and 997 s at slow_cold, while other simulations shared the machine. Its agreement is in the table above.
 
 ### Faults
 
-Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, were caught in the run above: Cp drawn at the wrong size in the pixel's layout script (LVS), the Cp reset switch MNR drawn 0.3/8 µm instead of 1/0.6 µm (period row, 10.3 to 13.9% against 5%), and the replica's VG compensation capacitor drawn at a tenth of its size (VG loop margin, 14.9 to 17.7° against 45°). The weak reset switch also moves the model's step table at mid-scale from 3.589 to 5.287 mV at tt (`signoff sim` of the model bench on a patched copy of commit 423a9f8, 2026-12-24, extracted), while the model still follows the patched pixel within 0.20 LSB.
+Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, were caught in the run above: Cp drawn at the wrong size in the pixel's layout script (LVS), the Cp reset switch MNR drawn 0.3/8 µm instead of 1/0.6 µm (period row, 10.3 to 13.9% against 5%), and the replica's VG compensation capacitor drawn at a tenth of its size (VG loop margin, 14.8 to 17.6° against 45°). The weak reset switch also moves the model's step table at mid-scale from 3.589 to 5.287 mV at tt (`signoff sim` of the model bench on a patched copy of commit 423a9f8, 2026-12-24, extracted), while the model still follows the patched pixel within 0.20 LSB.
 
 ### Noise and power split
 
@@ -106,7 +106,7 @@ The reset noise of C and Cp is an estimate from .noise and kT/C, because transie
 `signoff/pending` lists every row that is missed and every part of the specification not built yet; CI prints it after the runs. The missed rows of the main configuration are:
 
 - **power**: 220.7 µW at tt against 150 µW (extracted; 101.7 µW on the schematic). The same deck on a copy of the extracted netlist without its wiring capacitors draws 85.2 µW, so about 235 fF of drawn wiring on the nets that switch every count costs 135 µW. The first attempt, a lean timing chain on VBN-starved stages with the pixel redrawn for it, drew 111.4 µW on its extracted tile, but the tile's step spread over the corners (2.63 to 4.23 mV over 32 counts) and its window (5.1 to 6.3 ns) missed rows that this pixel meets, so it is not in this revision (doc/failures.rst, section 7; review findings G1 to G8 in doc/design_review.rst, section 8).
-- **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.3 to 8.2% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
+- **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.3 to 8.1% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
 
 Also pending: the lean timing chain and the own rows at 105 °C and 3.0 V that come with it; the crossings at 105 °C and 3.0 V (dead time 15.5 ns at ff, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
 
@@ -114,17 +114,25 @@ The settle and column benches reached their operating points only through ngspic
 
 ### CI time
 
-The CI run above took 1915 s of wall time on 8 cores while other simulations shared the machine; its spec stage, all benches on the extracted cells, took 1562 s and the planted faults 268 s. The five longest single simulations, taken from the file times of their run folders, are listed in the following table. All 64 simulations of the spec stage together took about 200 CPU-minutes.
+The CI run above took 2598 s of wall time on 8 cores while other simulations shared the machine. bash's time around each `signoff run` gave the CPU time in the following table (user and system time of every simulation that signoff waited for).
+
+| Configuration | CPU-minutes | Wall time |
+|---|---|---|
+| moscount (spec and faults) | 270.6 | 2507 s |
+| pixel | 3.6 | 73 s |
+| colload | 0.2 | 6 s |
+| replica | 0.3 | 7 s |
+| whole run | 274.7 | 2598 s |
+
+`scripts/ci_time.py` sums the run folders by stage from their file times, which counts waiting on a shared machine as well: cells 4.1, spec 255.1 and faults 24.7 CPU-minutes. The whole run is nearly twice the 150 CPU-minutes that let a 2-core machine finish inside 120 minutes, so it stands in the pending list (`ci_cpu_budget`). The five longest single simulations are listed in the following table.
 
 | Bench | Corner | Time |
 |---|---|---|
-| linearity | slow_cold | 766 s |
-| rearm | slow_cold | 746 s |
-| linearity | tt | 740 s |
-| model | slow_cold | 734 s |
-| rearm | tt | 723 s |
-
-No single run passes 15 minutes, so the rearm bench was not split into a hold-off deck and a recharge deck.
+| rearm | slow_cold | 1190 s |
+| model | slow_cold | 997 s |
+| model | tt | 958 s |
+| rearm | tt | 950 s |
+| linearity | slow_cold | 916 s |
 
 ## Use
 
