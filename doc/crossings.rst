@@ -138,8 +138,10 @@ The linearity bench gave the figures in the following table (extracted).
      - +2.4%
      - 65 mV
 
-At 105 °C and 3.0 V both process corners miss counts at the 20 ns period, so
-DNL reaches −1 LSB and INL 2.0 and 6.1 LSB. At ff, −40 °C, 3.6 V the step is
+At 105 °C and 3.0 V both process corners of the record miss counts at the
+20 ns period, so DNL reaches −1 LSB and INL 2.0 and 6.1 LSB. The record ran
+tt at 3.0 V only at 27 °C; at 3.0 V and high temperature the quench and
+shaper are too slow at every process corner, typical included. At ff, −40 °C, 3.6 V the step is
 2.81 mV, inside the specification's 2.8 mV but below the 2.95 mV that the
 plan keeps for the range, and b keeps only 2 mV of margin. The mean step at
 tt moves by −3.2% from 3.0 to 3.6 V over 256 counts (linearity, extracted),
@@ -217,7 +219,8 @@ within 1.2 to 1.7% of the steady step everywhere except ss, 105 °C, 3.0 V,
 where it was 52% off. At 105 °C and 3.0 V the drawn quench and shaper are too
 slow: the dead time passes 15 ns at ff, the deadtime bench found neither the
 quench nor the re-arm edge at ss, and a second photon at some delays below 20 ns gives no step.
-These two crossings stand in the pending list as ``crossing_hot_3v0``.
+These two crossings stand in the pending list as ``crossing_hot_3v0``, which
+covers 3.0 V and high temperature at every process corner.
 
 4 Rearm
 -------

@@ -128,7 +128,7 @@ The column cells' ports are listed in the following table.
    * - replica
      - IREP
      - bias
-     - 20 µA replica current, sourced into the pin.
+     - Replica current, sourced into the pin, at least 20 µA (section 3).
    * - replica
      - VG, VC
      - output
@@ -180,7 +180,7 @@ the following table.
      - 3.00 V
      - 3.27 V
    * - Replica current IREP
-     -
+     - 20 µA
      - 20 µA
      -
    * - Column load reference IBN
@@ -195,6 +195,9 @@ the following table.
      -
      - 64
      -
+
+The step follows IREP, so every row holds only with IREP at 20 µA or more.
+A 20 ns photon period is not met at 3.0 V and high temperature (section 7).
 
 The SPAD is a bench model with 50 fF of junction capacitance, 15.5 V
 breakdown and 1 kΩ series resistance. The corners of the sign-off are listed
@@ -260,14 +263,12 @@ which ends the dead time.
 The dead time runs from the photon edge to the anode falling below 10% of
 the excess bias. It is 10.5 to 12.3 ns over the three corners (section 5).
 A photon that arrives inside the dead time is lost. A photon that lands in
-the hold-off or in the recharge pulse also restarts the hold-off, so under a
-burst of closely spaced photons the pixel counts only the first one and the
-next one that finds it armed. A window that has started always runs to its
-full width, so OUT moves by exactly nothing or one step, never by part of a
-step. The rearm bench sweeps a second photon through the hold-off and the
+the hold-off starts no avalanche and is lost without extending the dead
+time. A photon that lands in the recharge pulse is lost. A window that has
+started always runs to its full width, so OUT moves by exactly nothing or
+one step, never by part of a step. The rearm bench sweeps a second photon through the hold-off and the
 recharge pulse in 0.1 ns steps and holds this to the project's rows
-``rearm`` and ``partial`` (section 5.2). The model of section 6 follows the
-same rule.
+``rearm`` and ``partial`` (section 5.2).
 
 5 Results
 ---------
@@ -321,13 +322,13 @@ worst corner in bold where a row is judged at all three).
      - **0.034 LSB**
      - 0.030 LSB
      - 0.028 LSB
-     - met
+     - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - INL at the column, endpoint fit
      - 1.5 LSB
      - 1.07 LSB
      - 0.95 LSB
      - **1.30 LSB**
-     - met
+     - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - INL, stretch
      - 1.0 LSB
      - 1.07 LSB
@@ -339,13 +340,13 @@ worst corner in bold where a row is judged at all three).
      - 11.05 ns
      - 10.49 ns
      - **12.27 ns**
-     - met
+     - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - Step change, 20 to 200 ns period
      - 5%
      - **0.120%**
      - 0.071%
      - 0.079%
-     - met
+     - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - Droop over 20 µs at 105 °C, mid-scale
      - 2 LSB
      - 0.048 LSB
@@ -655,11 +656,13 @@ rows there and stand in the pending list.
 
    * - Crossing
      - Miss
-   * - ff and ss, 105 °C, 3.0 V
-     - The quench and shaper are too slow. The dead time is 15.5 ns at ff,
-       a 20 ns period misses counts (DNL 0.99 LSB, INL 2.0 and 6.1 LSB), a
-       second photon below 20 ns is lost, and the first count after
-       power-up is 52% off at ss.
+   * - 3.0 V and high temperature, every process corner
+     - At 3.0 V the quench and shaper are too slow at every process corner,
+       typical included, and a 20 ns period loses counts below 105 °C as
+       well. At 105 °C the dead time is 15.5 ns at ff, a 20 ns period misses
+       counts at ff and ss (DNL 0.99 LSB, INL 2.0 and 6.1 LSB), a second
+       photon below 20 ns is lost, and the first count after power-up is
+       52% off at ss.
    * - tt, 3.0 to 3.6 V
      - The mean step over 256 counts moves by −3.2%, against the 2% that
        supply tracking was given.
@@ -667,7 +670,8 @@ rows there and stand in the pending list.
      - The step is 2.81 mV, inside the specification's 2.8 mV but below
        the 2.95 mV that the range keeps, and b keeps only 2 mV of margin.
 
-The other five crossings meet every row that their benches print.
+The crossings record ran tt at 3.0 V only at 27 °C. The other five
+crossings of the record meet every row that their benches print.
 
 8 Mismatch
 ----------

@@ -20,7 +20,7 @@ The pixel, the column load and the replica are drawn in Magic, and every row of 
           bench current IREP                                          bench current IBN
 ```
 
-The pixel's ports are ANODE, RST_N, SEL, EXP, VG, VC, COL, VDD and VSS. One replica and one column load serve a column of 64 pixels, and the drawn cells share the pixel's 32 µm width, so the pixels abut into a column that the column load and the replica close below the last pixel.
+The pixel's ports are ANODE, RST_N, SEL, EXP, VG, VC, COL, VDD and VSS. One replica and one column load serve a column of 64 pixels, and the drawn cells share the pixel's 32 µm width. The pixels abut into a column. The column load and the replica do not close it by abutment, because the column load carries no VG, VC or VDD track and the replica no COL track, so those nets, and VGD to VG and VCD to VC, are wired above the cells.
 
 ## Drawn cells
 
@@ -54,11 +54,11 @@ The specification's rows are listed in the following table (extracted, worst of 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | Mean step over 256 counts | 2.8 to 5.0 mV | 3.59 mV | **3.02 mV** | 4.22 mV | met |
-| DNL at the column, 20 ns period | 0.5 LSB | 0.030 LSB | **0.036 LSB** | 0.030 LSB | met |
-| INL at the column, endpoint fit | 1.5 LSB | 1.07 LSB | 0.94 LSB | **1.30 LSB** | met |
+| DNL at the column, 20 ns period | 0.5 LSB | 0.030 LSB | **0.036 LSB** | 0.030 LSB | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
+| INL at the column, endpoint fit | 1.5 LSB | 1.07 LSB | 0.94 LSB | **1.30 LSB** | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
 | INL, stretch | 1.0 LSB | 1.07 LSB | 0.94 LSB | **1.30 LSB** | stretch, missed at tt and fast_hot |
-| Dead time | 15 ns | 11.05 ns | 10.49 ns | **12.27 ns** | met |
-| Step change, 20 to 200 ns period | 5% | 0.116% | **0.131%** | 0.078% | met |
+| Dead time | 15 ns | 11.05 ns | 10.49 ns | **12.27 ns** | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
+| Step change, 20 to 200 ns period | 5% | 0.116% | **0.131%** | 0.078% | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
 | Droop over 20 µs at 105 °C, mid-scale | 2 LSB | 0.048 LSB | 0.038 LSB | **0.076 LSB** | met |
 | Step sigma/mean, 20 fixed mismatch seeds | 3% | 2.09% |  |  | met |
 | Pixel power at 50 Mcps | 150 µW | 220.7 µW |  |  | missed, pending |
@@ -108,7 +108,7 @@ The reset noise of C and Cp is an estimate from .noise and kT/C, because transie
 - **power**: 220.7 µW at tt against 150 µW (extracted; 101.7 µW on the schematic). The same deck on a copy of the extracted netlist without its wiring capacitors draws 85.2 µW, so about 235 fF of drawn wiring on the nets that switch every count costs 135 µW. The first attempt, a lean timing chain on VBN-starved stages with the pixel redrawn for it, drew 111.4 µW on its extracted tile, but the tile's step spread over the corners (2.63 to 4.23 mV over 32 counts) and its window (5.1 to 6.3 ns) missed rows that this pixel meets, so it is not in this revision (doc/failures.rst, section 7; review findings G1 to G8 in doc/design_review.rst, section 8).
 - **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.3 to 8.1% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
 
-Also pending: the lean timing chain and the own rows at 105 °C and 3.0 V that come with it; the crossings at 105 °C and 3.0 V (dead time 15.5 ns at ff, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
+Also pending: the lean timing chain and the own rows at 105 °C and 3.0 V that come with it; the crossings at 3.0 V and high temperature, where the quench and shaper are too slow at every process corner, typical included (dead time 15.5 ns at ff and 105 °C, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
 
 The settle and column benches reached their operating points only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
 
