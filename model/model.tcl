@@ -181,6 +181,73 @@ if {$lsb <= 0} {
     fail "staircase does not fall ($out_first V to $out_last V)"
 }
 
+#--- burst record ---------------------------------------------------------------------
+# Photons inside the dead time, on the staircase's drive: a pair with the
+# second photon in the hold-off, a triple whose third photon lands after the
+# first one's dead time but inside the second one's, and a train of seeded
+# arrivals with exponential gaps from 2 ns up, 15 ns mean. OUT is compared
+# 1 ns before each photon that follows a gap of 10 ns or more, when the last
+# window has closed, and 40 ns after the last photon.
+set burst_photons [list $first_ns [expr {$first_ns + 5}] \
+                        [expr {$first_ns + 40}] [expr {$first_ns + 47}] [expr {$first_ns + 54.5}]]
+expr {srand(19)}
+set at [expr {$first_ns + 100}]
+for {set n 0} {$n < 32} {incr n} {
+    lappend burst_photons [format %.1f $at]
+    set at [expr {$at + 2 - 13 * log(1 - rand())}]
+}
+set burst_samples {}
+set last -1e9
+foreach at $burst_photons {
+    if {$at - $last >= 10} {
+        lappend burst_samples [expr {$at - 1}]
+    }
+    set last $at
+}
+lappend burst_samples [expr {$last + 40}]
+
+set trigger "VTRIG     TRIG  0  PWL(0 0"
+foreach at $burst_photons {
+    append trigger "\n+   ${at}n 0 [expr {$at + 0.05}]n 1 [expr {$at + 0.25}]n 1 [expr {$at + 0.3}]n 0"
+}
+set measures {}
+set k 0
+foreach at $burst_samples {
+    append measures "let sample = 1e99
+meas tran sample find offset at=${at}n
+let burst_$k = base + sample
+print burst_$k
+"
+    incr k
+}
+set body [rig burst]
+append body "
+VRST      rst_source  0  PULSE(0 {vdd} 100n 1n 1n 10u 20u)
+RRST      rst_source  RST_N  1k
+VEXP      exp_source  0  PULSE(0 {vdd} 560n 1n 1n 10u 20u)
+REXP      exp_source  EXP    1k
+VSEL      sel_source  0  PULSE(0 {vdd} 2n 1n 1n 10u 20u)
+RSEL      sel_source  SEL    1k
+$trigger)
+
+.tran 20p [expr {([lindex $burst_samples end] + 1) / 1000.0}]u 0 0.25n
+
+.control
+set num_threads=1
+set numdgt=10
+save v(xdut.out)
+run
+let base = v(xdut.out)\[0\]
+let offset = v(xdut.out) - base
+$measures.endc
+.end
+"
+set found [values [simulate burst $body]]
+set burst {}
+for {set k 0} {$k < [llength $burst_samples]} {incr k} {
+    lappend burst [value $found burst_$k burst]
+}
+
 #--- step and dead-time table -------------------------------------------------------
 # Each run starts with OUT set by .ic, fires four windows at the comparison
 # period and keeps the last three, because the first meets b and VC as the
@@ -300,48 +367,71 @@ foreach row [lsort -real -index 0 $rows] {
 puts $handle [format "dead_ns %.4f" $dead_ns]
 close $handle
 
-#--- model run ------------------------------------------------------------------------
-set photons [open [file join $dir photons.txt] w]
-set samples [open [file join $dir samples.txt] w]
-for {set n 0} {$n <= $counts} {incr n} {
-    if {$n < $counts} {
-        puts $photons [expr {$first_ns + $n * $period_ns}]
-    }
-    puts $samples [expr {$first_ns - 1 + $n * $period_ns}]
-}
-close $photons
-close $samples
-
+#--- model runs -----------------------------------------------------------------------
 cd $dir
 if {[catch {exec iverilog -g2012 -o model.vvp $root/model/counter.sv $root/model/bench.sv 2>@1} result]} {
     fail "iverilog: $result"
 }
-if {[catch {exec vvp -n model.vvp +photons=photons.txt +samples=samples.txt +result=model.txt \
-                 +out_release=$out_first +release_ns=$release_ns +exposure_ns=$exposure_ns 2>@1} result]} {
-    fail "vvp: $result"
-}
-set handle [open model.txt]
-set lines [split [string trim [read $handle]] \n]
-close $handle
-if {[llength $lines] != $counts + 1} {
-    fail "model wrote [llength $lines] samples, expected [expr {$counts + 1}]"
+
+# The model's OUT at the sample times for a photon list, both in ns
+proc model_run {name photon_list sample_list} {
+    global out_first release_ns exposure_ns
+    foreach {file values} [list $name.photons.txt $photon_list $name.samples.txt $sample_list] {
+        set handle [open $file w]
+        puts $handle [join $values \n]
+        close $handle
+    }
+    if {[catch {exec vvp -n model.vvp +photons=$name.photons.txt +samples=$name.samples.txt \
+                     +result=$name.model.txt +out_release=$out_first +release_ns=$release_ns \
+                     +exposure_ns=$exposure_ns 2>@1} result]} {
+        fail "vvp $name: $result"
+    }
+    set handle [open $name.model.txt]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] != [llength $sample_list]} {
+        fail "model wrote [llength $lines] samples of $name, expected [llength $sample_list]"
+    }
+    set modelled {}
+    foreach line $lines {
+        lappend modelled [lindex $line 1]
+    }
+    return $modelled
 }
 
-#--- comparison ------------------------------------------------------------------------
-set handle [open compare.txt w]
-puts $handle "count transistor_volts model_volts error_lsb"
-set error_lsb 0.0
-foreach line $lines transistor $staircase {
-    lassign $line n modelled
-    set error [expr {($modelled - $transistor) / $lsb}]
-    puts $handle [format "%d %.6f %.6f %.4f" $n $transistor $modelled $error]
-    set error_lsb [expr {max($error_lsb, abs($error))}]
+# Largest |model - transistor| in LSB, each sample written to FILE
+proc compare {file transistor modelled} {
+    global lsb
+    set handle [open $file w]
+    puts $handle "sample transistor_volts model_volts error_lsb"
+    set largest 0.0
+    set n 0
+    foreach measured $transistor predicted $modelled {
+        set error [expr {($predicted - $measured) / $lsb}]
+        puts $handle [format "%d %.6f %.6f %.4f" $n $measured $predicted $error]
+        set largest [expr {max($largest, abs($error))}]
+        incr n
+    }
+    close $handle
+    return $largest
 }
-close $handle
+
+set photons {}
+set samples {}
+for {set n 0} {$n <= $counts} {incr n} {
+    if {$n < $counts} {
+        lappend photons [expr {$first_ns + $n * $period_ns}]
+    }
+    lappend samples [expr {$first_ns - 1 + $n * $period_ns}]
+}
+set modelled  [model_run staircase $photons $samples]
+set error_lsb [compare compare.txt $staircase $modelled]
+set burst_lsb [compare burst.compare.txt $burst [model_run burst $burst_photons $burst_samples]]
 
 set middle [lindex [lsort -real -index 0 $rows] [expr {$levels / 2}]]
 puts [format "step_mv = %.4f" [expr {$lsb * 1000}]]
 puts [format "table_step_mv = %.4f" [expr {[lindex $middle 1] * 1000}]]
 puts [format "dead_ns = %.3f" $dead_ns]
-puts [format "end_error_lsb = %.4f" [expr {abs([lindex [split [lindex $lines end]] 1] - $out_last) / $lsb}]]
+puts [format "end_error_lsb = %.4f" [expr {abs([lindex $modelled end] - $out_last) / $lsb}]]
 puts [format "error_lsb = %.4f" $error_lsb]
+puts [format "burst_error_lsb = %.4f" $burst_lsb]
