@@ -264,9 +264,12 @@ The dead time runs from the photon edge to the anode falling below 10% of
 the excess bias. It is 10.5 to 12.3 ns over the three corners (section 5).
 A photon that arrives inside the dead time is lost. A photon that lands in
 the hold-off starts no avalanche and is lost without extending the dead
-time. A photon that lands in the recharge pulse is lost. A window that has
-started always runs to its full width, so OUT moves by exactly nothing or
-one step, never by part of a step. The rearm bench sweeps a second photon through the hold-off and the
+time. A photon that lands in the recharge pulse is lost. Once the anode has
+come within a fraction of a nanosecond of its 10% point, such a photon
+starts an avalanche and a new quench cycle, so it does extend the dead
+time; section 6 gives the times that the model bench measures. A window
+that has started always runs to its full width, so OUT moves by exactly
+nothing or one step, never by part of a step. The rearm bench sweeps a second photon through the hold-off and the
 recharge pulse in 0.1 ns steps and holds this to the project's rows
 ``rearm`` and ``partial`` (section 5.2).
 
@@ -541,14 +544,18 @@ follows these equations.
 * When RST_N rises, OUT takes the level that the transistors leave at the
   release of reset, because MPRST's turn-off charge is not modelled.
 * Between events OUT droops as dOUT/dt = droop(OUT).
-* A photon while EXP is high, at least the dead time after the last photon,
-  takes one step: OUT becomes OUT − step(OUT).
-* A photon inside the dead time is lost and restarts the hold-off
-  (section 4.3).
+* Each quench cycle ends at the anode's 10% point F. A photon earlier than
+  F − restart, in the hold-off, starts no avalanche and changes nothing.
+* A later photon starts an avalanche and a new cycle, whose end is
+  F = max(t + dead, t_prev + recover), with t_prev the avalanche before.
+  The quench runs whatever RST_N and EXP do.
+* The avalanche takes one step, OUT becomes OUT − step(OUT), if RST_N and
+  EXP are high and it comes at F + count or later, with F the end of the
+  cycle before it. An earlier avalanche is lost, and its cycle still runs.
 
 step(OUT) and droop(OUT) are tables over OUT, read between their points by
-straight lines, and the dead time is one figure. All three come from the
-model bench (``model/model.tcl``, a Tcl command bench of
+straight lines. The four times dead, recover, restart and count are single
+figures. All of them come from the model bench (``model/model.tcl``, a Tcl command bench of
 ``signoff/moscount.toml``), which simulates the same extracted pixel,
 replica and column load as the comparison, at the same corner, and builds
 the tables in these runs.
@@ -567,12 +574,26 @@ the tables in these runs.
   take the slope over the last 3 µs.
 * Dead time: the mean over the kept windows of the time from the photon
   edge to the anode falling below 10% of the excess bias.
+* Loss rule: pairs of photons at mid-scale, the second one a delay after
+  the first. The second photon restarted the quench when the anode's last
+  fall below 10% comes over 2 ns after the first photon's dead time, and
+  counted when OUT fell by over half a step. Bisection to 0.1 ns between a
+  delay of dead − 1.5 ns and one of dead + 1 ns finds the earliest delay
+  that restarts and the earliest that counts; restart and count are their
+  distances from the first photon's 10% point, and recover is the 10% point
+  of the earliest counted second photon.
 
-The bench then runs the model in Icarus on the comparison's photon train and
-compares its OUT with a 256-count transistor staircase at a 20 ns period,
-sampled 1 ns before each photon. The LSB is the staircase's mean step. The
-bench exits non-zero when a simulation fails, a measure fails, a window
-takes no step or a table is incomplete.
+The bench then runs the model in Icarus on two photon records and compares
+its OUT with the transistors' on the same drive. The staircase is 256
+counts at a 20 ns period, sampled 1 ns before each photon (row ``model``).
+The burst record puts photons inside the dead time: a pair with the second
+photon 5 ns after the first, a triple with photons 7 and 14.5 ns after the
+first, and 32 seeded arrivals with exponential gaps from 2 ns up and a
+15 ns mean. It is sampled 1 ns before each photon that follows a gap of
+10 ns or more and 40 ns after the last (own row ``model_burst``). The LSB
+is the staircase's mean step. The bench exits non-zero when a simulation
+fails, a measure fails, a window takes no step, the loss rule's delays are
+not bracketed or a table is incomplete.
 
 The model's agreement and its tables are listed in the following table
 (model against the extracted transistors, same run as section 5). The
@@ -972,8 +993,11 @@ flags, which the replica's own configuration would catch too.
 
 The measurement code has its own tests (``make test``): the DNL and INL code
 against known staircases, a reversed step in both orders, and a truncated
-and a garbled file, and the model against flat and sloped tables, the loss
-rule and two broken tables.
+and a garbled file, and the model against flat and sloped tables, five
+cases of the loss rule and three broken tables. Three wrong loss rules, each
+a deliberate test bug patched into a copy of the model (every photon
+restarts a fixed dead time, a lost photon starts no cycle, no recovery
+time), must each fail at least one of the five cases.
 
 The leaf schematics were redrawn as circuits for this release. Each redrawn
 netlist was compared with the one before, comment lines dropped and lines

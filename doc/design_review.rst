@@ -267,8 +267,8 @@ what was built for each. Figures marked extracted come from the drawn cells.
    * - L8
      - serious
      - A photon during recharge may leave a runt on PULSE.
-     - A photon in the hold-off or the recharge pulse is lost and restarts
-       the hold-off; a window that starts always runs to its full width.
+     - A photon in the hold-off or the recharge pulse is lost; a window that
+       starts always runs to its full width.
      - rearm bench, own row ``partial`` (largest OUT change that is
        neither zero nor one step): 0.41 to 0.59% at the three corners
        (CI run of 2026-12-23 at commit 3b4552b, extracted), 0.43 to 0.88% at the crossings
@@ -314,6 +314,11 @@ The review of revision 3 is covered as listed in the following table.
      - tile row ``tile_step`` (limit 3.01 to 4.41 mV): 3.05 to 4.28 mV
        (CI run of 2026-12-23 at commit 3b4552b, extracted), and the locked step row on the extracted
        pixel; crossings run
+   * - V6
+     - The model's loss rule comes from pair runs of the extracted pixel:
+       hold-off photons change nothing; later lost ones restart the
+       quench; closely following cycles end late.
+     - model bench, own row ``model_burst`` (photons inside the dead time)
 
 6 Review of the column-drive change
 -----------------------------------

@@ -363,3 +363,40 @@ work at commit 326c9e3, not in this repository's history, 2026-12-24).
        fit the redrawn tile. With the filter the column's step shift grew
        from 0.76% to 2.01%, because the shorter windows had been hiding
        the VG and VC term of review finding G1.
+
+8 Counter model
+---------------
+
+The failure met in the counter model is listed in the following table. The
+figures come from ``signoff sim signoff/moscount.toml model`` on
+2026-12-24 at commit 1578b61 (model against the extracted transistors)
+and from copies of that bench shortened to 8 counts and 3 table levels,
+run through a scratch configuration outside the repository: one with the
+model of that commit and one with the model of the fix before it was
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On photons inside the dead time the model left the extracted pixel
+       by 4.09 LSB at fast_hot (burst record, full bench) and 2.96 LSB at
+       tt (shortened copy), against 1 LSB. The full bench at tt and
+       slow_cold passed its 30-minute time-out while five other
+       simulations shared the machine.
+     - The model restarted a fixed dead time on every photon. In the
+       pixel a photon in the hold-off starts no avalanche and changes
+       nothing. One from about 0.6 ns before the anode's 10% point to
+       about 0.2 ns after it starts an avalanche that is lost and
+       restarts the quench, and a cycle that follows another closely ends
+       no earlier than about 26.5 ns after the one before at tt, because
+       the delay line has not recovered (pairs of photons, shortened
+       copy).
+     - The model takes four times from pair runs of the same extracted
+       pixel: dead time, restart, count and recover. The shortened copy
+       then met the burst record within 0.05 to 0.07 LSB at the three
+       corners. The model bench gets 60 minutes.
+

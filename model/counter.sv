@@ -20,9 +20,15 @@ module counter #(
     real step    [MAX_POINTS];
     real droop   [MAX_POINTS];
     int  points;
-    real dead_ns;
 
-    real last_photon;
+    // Quench and shaper timing, ns
+    real dead_ns;      // avalanche to the anode's 10% point, one cycle alone
+    real recover_ns;   // earliest 10% point after the cycle before
+    real restart_ns;   // an avalanche can start this long before the 10% point
+    real count_ns;     // an avalanche counts from this long after the 10% point
+
+    real last_avalanche;
+    real armed_at;     // the anode's 10% point of the running cycle
     real last_update;
 
     // Piecewise linear between points, extended beyond the end ones
@@ -53,15 +59,19 @@ module counter #(
 
     //--- table file --------------------------------------------------------------
     // Lines 'out_volts step_volts droop_volts_per_second', OUT rising, and one
-    // line 'dead_ns value'.
+    // line each 'dead_ns value', 'recover_ns value', 'restart_ns value' and
+    // 'count_ns value'.
     initial begin : load
         int    file;
         int    found;
         string key;
         real   a, b, c;
 
-        points  = 0;
-        dead_ns = -1.0;
+        points     = 0;
+        dead_ns    = -1.0;
+        recover_ns = -1.0;
+        restart_ns = -1.0e9;
+        count_ns   = -1.0e9;
         file = $fopen(TABLE, "r");
         if (file == 0) begin
             $display("counter: cannot open %s", TABLE);
@@ -73,6 +83,12 @@ module counter #(
                 break;
             if (key == "dead_ns") begin
                 found = $fscanf(file, "%f", dead_ns);
+            end else if (key == "recover_ns") begin
+                found = $fscanf(file, "%f", recover_ns);
+            end else if (key == "restart_ns") begin
+                found = $fscanf(file, "%f", restart_ns);
+            end else if (key == "count_ns") begin
+                found = $fscanf(file, "%f", count_ns);
             end else begin
                 found = $sscanf(key, "%f", a) + $fscanf(file, "%f %f", b, c);
                 if (found != 3 || points == MAX_POINTS) begin
@@ -86,7 +102,8 @@ module counter #(
             end
         end
         $fclose(file);
-        if (points < 2 || dead_ns < 0.0) begin
+        if (points < 2 || dead_ns < 0.0 || recover_ns < 0.0
+            || restart_ns < -1.0e8 || count_ns < -1.0e8) begin
             $display("counter: table %s incomplete", TABLE);
             $fatal(1);
         end
@@ -103,22 +120,36 @@ module counter #(
     endfunction
 
     //--- reset ---------------------------------------------------------------------
+    // RST_N sets OUT alone; the quench runs on through reset.
     always @(rst_n) begin
         out         = out_release;
         last_update = $realtime;
-        last_photon = -1.0e9;
+    end
+
+    initial begin
+        last_avalanche = -1.0e9;
+        armed_at       = -1.0e9;
     end
 
     //--- counting ------------------------------------------------------------------
-    // A photon inside the dead time of the last one is lost and restarts the
-    // hold-off, so only the photon that finds the pixel armed takes a step.
+    // A photon starts an avalanche only from restart_ns before the anode's
+    // 10% point of the running cycle; before that, in the hold-off, the SPAD
+    // sits near breakdown and the photon is lost without effect. Every
+    // avalanche starts a new cycle, whose 10% point is dead_ns after it but
+    // no earlier than recover_ns after the avalanche before. An avalanche
+    // takes a step while RST_N and EXP are high, once count_ns past the
+    // 10% point; an earlier one is lost and still starts its cycle.
     always @(posedge photon) begin
-        if (rst_n && exp_on) begin
-            out         = drooped(out, last_update, $realtime);
-            last_update = $realtime;
-            if ($realtime - last_photon >= dead_ns)
-                out = out - step_at(out);
-            last_photon = $realtime;
+        if ($realtime >= armed_at - restart_ns) begin
+            if (rst_n && exp_on) begin
+                out         = drooped(out, last_update, $realtime);
+                last_update = $realtime;
+                if ($realtime >= armed_at + count_ns)
+                    out = out - step_at(out);
+            end
+            armed_at       = ($realtime + dead_ns > last_avalanche + recover_ns)
+                             ? $realtime + dead_ns : last_avalanche + recover_ns;
+            last_avalanche = $realtime;
         end
     end
 

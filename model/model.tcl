@@ -360,11 +360,111 @@ print rate
 }
 
 set dead_ns [mean $dead_times]
+
+#--- loss rule --------------------------------------------------------------------------
+# Pairs at mid-scale: photon A at 40 ns and photon B DELAY ns later. B
+# started a quench cycle of its own when the anode's last fall below 10% of
+# the excess bias comes over 2 ns later than A's dead time, and B counted
+# when OUT fell by over half the table step after it. Bisection between a
+# delay in A's hold-off (dead - 1.5 ns) and one past A's 10% point
+# (dead + 1 ns) finds, to 0.1 ns, the earliest delay at which B restarts
+# the cycle and the earliest at which it counts; the run at the latter
+# gives the earliest 10% point of a cycle after the one before.
+set pair_index [expr {$levels / 2}]
+lassign [lindex $table $pair_index] pair_level pair_step
+set pair_guess [lindex $guesses $pair_index]
+set pairs [dict create]
+
+proc pair {delay} {
+    global pair_level pair_step pair_guess pairs dead_ns
+    set delay [format %.3f $delay]
+    if {[dict exists $pairs $delay]} {
+        return [dict get $pairs $delay]
+    }
+    set second [expr {40 + $delay}]
+    set body [rig "pair $delay ns"]
+    append body "
+[held_controls]
+VTRIG     TRIG  0  PWL(0 0 40n 0 40.05n 1 40.25n 1 40.3n 0
++                  ${second}n 0 [expr {$second + 0.05}]n 1 [expr {$second + 0.25}]n 1 [expr {$second + 0.3}]n 0)
+VLEVEL    vex_level   0  {vex}
+
+$pair_guess
+.ic v(xdut.out)=$pair_level
+.tran 20p 80n 0 0.25n
+
+.control
+set num_threads=1
+set numdgt=10
+save v(xdut.out) v(ANODE) v(vex_level)
+run
+let level_low = 0.1 * v(vex_level)\[0\]
+let offset = v(xdut.out) - v(xdut.out)\[0\]
+let fall_first = 1e99
+let fall_last = 1e99
+let out_b = 1e99
+let out_end = 1e99
+meas tran fall_first when v(ANODE)=\$&level_low fall=1 from=40n
+meas tran fall_last  when v(ANODE)=\$&level_low fall=last from=40n
+meas tran out_b   find offset at=${second}n
+meas tran out_end find offset at=79.5n
+let first_ns = (fall_first - 40n) * 1e9
+let last_ns = (fall_last - 40n) * 1e9
+let drop_mv = (out_b - out_end) * 1000
+print first_ns
+print last_ns
+print drop_mv
+.endc
+.end
+"
+    set run "pair_$delay"
+    set found [values [simulate $run $body]]
+    set first   [value $found first_ns $run]
+    set last    [value $found last_ns $run]
+    set drop    [value $found drop_mv $run]
+    set result [list [expr {$last > $dead_ns + 2}] [expr {$drop > 500 * $pair_step}] $first $last]
+    note "$run: restarted [lindex $result 0], counted [lindex $result 1], first fall $first ns, last fall $last ns"
+    dict set pairs $delay $result
+    return $result
+}
+
+# Earliest delay in LOW to HIGH whose pair has property INDEX (0 restarted,
+# 1 counted), to 0.1 ns; LOW must not have it and HIGH must
+proc earliest {index low high} {
+    if {[lindex [pair $low] $index] || ![lindex [pair $high] $index]} {
+        fail "loss rule: property $index is not bracketed by $low and $high ns"
+    }
+    while {$high - $low > 0.1} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[lindex [pair $middle] $index]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+set early [expr {$dead_ns - 1.5}]
+set late  [expr {$dead_ns + 1.0}]
+set first_restart [earliest 0 $early $late]
+set first_count   [earliest 1 $early $late]
+if {$first_count < $first_restart} {
+    fail "loss rule: B counts from $first_count ns but restarts the cycle only from $first_restart ns"
+}
+set alone_ns   [lindex [pair $early] 2]
+set restart_ns [expr {$alone_ns - $first_restart}]
+set count_ns   [expr {$first_count - $alone_ns}]
+set recover_ns [lindex [pair $first_count] 3]
+
 set handle [open [file join $dir table.txt] w]
 foreach row [lsort -real -index 0 $rows] {
     puts $handle [format "%.9f %.9f %.6e" {*}$row]
 }
 puts $handle [format "dead_ns %.4f" $dead_ns]
+puts $handle [format "recover_ns %.4f" $recover_ns]
+puts $handle [format "restart_ns %.4f" $restart_ns]
+puts $handle [format "count_ns %.4f" $count_ns]
 close $handle
 
 #--- model runs -----------------------------------------------------------------------
@@ -432,6 +532,9 @@ set middle [lindex [lsort -real -index 0 $rows] [expr {$levels / 2}]]
 puts [format "step_mv = %.4f" [expr {$lsb * 1000}]]
 puts [format "table_step_mv = %.4f" [expr {[lindex $middle 1] * 1000}]]
 puts [format "dead_ns = %.3f" $dead_ns]
+puts [format "recover_ns = %.3f" $recover_ns]
+puts [format "restart_ns = %.3f" $restart_ns]
+puts [format "count_ns = %.3f" $count_ns]
 puts [format "end_error_lsb = %.4f" [expr {abs([lindex $modelled end] - $out_last) / $lsb}]]
 puts [format "error_lsb = %.4f" $error_lsb]
 puts [format "burst_error_lsb = %.4f" $burst_lsb]

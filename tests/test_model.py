@@ -65,22 +65,68 @@ def test_no_counts_before_exposure(compiled, tmp_path):
 
 
 #--- dead time and loss rule -------------------------------------------------------
+# model_flat.txt: dead 10 ns, recover 25 ns, restart 0.5 ns, count 0.3 ns,
+# so a photon A at 100 ns ends its hold-off at 109.5 ns and counts a second
+# photon from 110.3 ns. Each case: photons, samples, and the whole steps that
+# OUT has taken from its release level at each sample.
+RULE_CASES = {
+    # B in the hold-off is lost and does not extend the dead time, so C counts
+    "hold_off_photon_lost_without_restart": ([100, 105, 110.5], [99, 108, 120], [0, 1, 2]),
+    # B after the hold-off but before 110.3 ns is lost and starts a cycle of
+    # its own, whose 10% point recover_ns after A (125 ns) makes C lost and
+    # lets D count
+    "photon_before_count_point_restarts": ([100, 109.7, 121, 125.5], [99, 115, 124, 130], [0, 1, 1, 2]),
+    # B counts from count_ns past the 10% point, not before
+    "count_point": ([100, 110.2, 200, 210.4], [99, 150, 250], [0, 1, 3]),
+    # B counts at 110.5 ns, and C at 121 ns is in its hold-off, because a
+    # cycle that follows another ends no earlier than recover_ns after it
+    "recover_after_counted_photon": ([100, 110.5, 121, 125.4], [99, 115, 124, 130], [0, 2, 2, 3]),
+    # A photon before exposure starts no step but does start a quench cycle
+    "photon_before_exposure_runs_the_quench": ([15, 22, 25.4], [14, 24, 30], [0, 0, 1]),
+}
 
-def test_photon_in_dead_time_is_lost_and_restarts_hold_off(compiled, tmp_path):
-    # 105 is lost, 112 is lost because 105 restarted the hold-off, 130 counts
-    out = run(compiled, tmp_path, "model_flat.txt", [100, 105, 112, 130], [99, 125, 140])
-    assert out[0] - out[1] == pytest.approx(0.004, abs=1e-12)
-    assert out[1] - out[2] == pytest.approx(0.004, abs=1e-12)
+
+def rule_case(compiled, folder, name):
+    """True when the model takes the case's whole steps (4 mV each)."""
+    photons, samples, steps = RULE_CASES[name]
+    out = run(compiled, folder, "model_flat.txt", photons, samples)
+    return all(abs((3.2 - o) - 0.004 * k) < 1e-9 for o, k in zip(out, steps))
 
 
-def test_photon_at_dead_time_counts(compiled, tmp_path):
-    out = run(compiled, tmp_path, "model_flat.txt", [100, 110], [120])
-    assert 3.2 - out[0] == pytest.approx(0.008, abs=1e-12)
+@pytest.mark.parametrize("name", sorted(RULE_CASES))
+def test_loss_rule(compiled, tmp_path, name):
+    assert rule_case(compiled, tmp_path, name)
+
+
+# Each patch is a deliberate test bug: a wrong loss rule applied to a copy of
+# the model, which must fail at least one of the rule cases.
+WRONG_RULES = ["model_every_photon_restarts.patch", "model_lost_photon_no_restart.patch",
+               "model_no_recover.patch"]
+
+
+@pytest.mark.parametrize("patch", WRONG_RULES)
+def test_wrong_rule_fails_a_rule_case(tmp_path, patch):
+    copy = tmp_path / "model"
+    copy.mkdir()
+    for source in SOURCES:
+        shutil.copy(source, copy)
+    with open(os.path.join(CASES, patch)) as handle:
+        subprocess.run(["patch", "-s", "-p2"], stdin=handle, cwd=copy, check=True)
+    image = tmp_path / "wrong.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image),
+                    str(copy / "counter.sv"), str(copy / "bench.sv")], check=True)
+    failed = []
+    for name in sorted(RULE_CASES):
+        folder = tmp_path / name
+        folder.mkdir()
+        if not rule_case(image, folder, name):
+            failed.append(name)
+    assert failed, f"{patch} passes every rule case"
 
 
 #--- bad tables ------------------------------------------------------------------
 
-@pytest.mark.parametrize("table", ["model_garbled.txt", "model_no_dead.txt"])
+@pytest.mark.parametrize("table", ["model_garbled.txt", "model_no_dead.txt", "model_no_rule.txt"])
 def test_bad_table_fails(compiled, tmp_path, table):
     with pytest.raises(RuntimeError):
         run(compiled, tmp_path, table, [100], [120])

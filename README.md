@@ -91,7 +91,7 @@ The crossings of the specification's ranges were run outside CI by `make crossin
 
 ### Model
 
-`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. Each photon that finds the pixel armed takes step(OUT), OUT droops by droop(OUT) between events, and a photon inside the dead time is lost and restarts the hold-off. The command bench `model/model.tcl` builds the step, droop and dead-time tables from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept), runs the model in Icarus, and compares it with a 256-count transistor staircase. In the run above it took 958 s at tt and 997 s at slow_cold, while other simulations shared the machine. Its agreement is in the table above.
+`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. OUT droops by droop(OUT) between events. A photon in the hold-off, earlier than `restart` before the anode's 10% point F, is lost and changes nothing; a later one starts a new quench cycle that ends at max(t + dead, t_prev + recover), and takes step(OUT) if it comes `count` or more after F. The command bench `model/model.tcl` builds the step and droop tables and the four times from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept; photon pairs at mid-scale bisected to 0.1 ns for the loss rule), runs the model in Icarus, and compares it with the transistors on a 256-count staircase (row `model`) and on a burst record with photons inside the dead time (own row `model_burst`). In the run above it took 958 s at tt and 997 s at slow_cold, while other simulations shared the machine. Its agreement is in the table above.
 
 ### Faults
 
