@@ -281,25 +281,12 @@ recharge pulse in 0.1 ns steps and holds this to the project's rows
 
 Every figure of sections 5, 6, 8, 10 and 12, and the power row of section 9,
 comes from one run: ``.ci/run`` on a clean clone of main on 2026-12-24 at
-commit e872840, which ran ``signoff run`` on every configuration in
+commit e5b4ae3, which ran ``signoff run`` on every configuration in
 ``signoff/`` with the pixel, column load and replica extracted by Magic
 (capacitance only). Every figure there is therefore from the extracted
-layout, except the model row, which compares the model with the extracted
+layout, except the model rows, which compare the model with the extracted
 transistors. The verdict of the main configuration was SIGNOFF OPEN, because
 the power row and the project's column row are missed (section 15).
-
-The replica's VBN mirror was added after that run. The same CI run at commit
-63dfe13, with the mirror drawn, gave the same figures to the printed digits
-except these (extracted): DNL 0.030, 0.036 and 0.030 LSB; INL 0.94 LSB at
-slow_cold; step change with period 0.116, 0.131 and 0.078%; step sigma/mean
-2.09%; model 0.122, 0.204 and 0.359 LSB; partial OUT change 0.41, 0.69 and
-0.56%; column of 64 firing at once 8.1% at fast_hot; second-photon step
-0.52, 0.62 and 0.67%; first count after power-up 1.30, 1.58 and 1.20%;
-VG loop margin 59.5°, 52.5° and 69.4°; VC loop margin 68.8°, 63.0° and
-75.1°; VG compensation fault 14.8 to 17.6°; four pixels sharing VG and VC 0.04, 0.11 and
-0.03%. Each triple is
-tt, slow_cold and fast_hot. The powerup bench now starts its exposure
-0.3 µs later, after VBN has settled.
 
 The specification's rows are listed in the following table (extracted,
 worst corner in bold where a row is judged at all three).
@@ -322,22 +309,22 @@ worst corner in bold where a row is judged at all three).
      - met
    * - DNL at the column, 20 ns period
      - 0.5 LSB
-     - **0.034 LSB**
      - 0.030 LSB
-     - 0.028 LSB
+     - **0.036 LSB**
+     - 0.030 LSB
      - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - INL at the column, endpoint fit
      - 1.5 LSB
      - 1.07 LSB
-     - 0.95 LSB
+     - 0.94 LSB
      - **1.30 LSB**
      - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - INL, stretch
      - 1.0 LSB
      - 1.07 LSB
-     - 0.95 LSB
+     - 0.94 LSB
      - **1.30 LSB**
-     - stretch, missed
+     - stretch, missed at tt and fast_hot
    * - Dead time
      - 15 ns
      - 11.05 ns
@@ -346,9 +333,9 @@ worst corner in bold where a row is judged at all three).
      - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - Step change, 20 to 200 ns period
      - 5%
-     - **0.120%**
-     - 0.071%
-     - 0.079%
+     - 0.116%
+     - **0.131%**
+     - 0.078%
      - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - Droop over 20 µs at 105 °C, mid-scale
      - 2 LSB
@@ -358,7 +345,7 @@ worst corner in bold where a row is judged at all three).
      - met
    * - Step sigma/mean, 20 mismatch seeds
      - 3%
-     - 2.08%
+     - 2.09%
      - 
      - 
      - met
@@ -394,9 +381,9 @@ worst corner in bold where a row is judged at all three).
      - stretch, met
    * - Model against transistors, 256 counts
      - 1 LSB
-     - 0.128 LSB
-     - 0.213 LSB
-     - **0.355 LSB**
+     - 0.122 LSB
+     - 0.204 LSB
+     - **0.359 LSB**
      - met
 
 5.2 Project rows
@@ -424,20 +411,20 @@ The project's own rows are listed in the following table, from the same run
    * - Rearm, largest partial OUT change
      - 2%
      - 0.41%
-     - **0.59%**
-     - 0.54%
+     - **0.69%**
+     - 0.56%
      - met
    * - Step shift, 4 pixels sharing VG and VC
      - 2%
+     - 0.04%
+     - **0.11%**
      - 0.03%
-     - **0.13%**
-     - 0.00%
      - met
    * - Step shift, 64 pixels firing at once, worst window
      - 2%
      - 7.8%
      - 7.3%
-     - **8.2%**
+     - **8.1%**
      - **missed**
    * - Margin of b inside VSS − 0.2 V to VDD + 0.2 V
      - at least 0 mV
@@ -453,15 +440,15 @@ The project's own rows are listed in the following table, from the same run
      - met
    * - Step of a second photon, dead time to 20 ns
      - 2%
-     - 0.49%
+     - 0.52%
      - 0.62%
-     - **0.70%**
+     - **0.67%**
      - met
    * - First count after power-up and reset
      - 2%
-     - 1.37%
-     - **1.73%**
-     - 1.27%
+     - 1.30%
+     - **1.58%**
+     - 1.20%
      - met
    * - VG overshoot after an 83 µA step
      - 20%
@@ -477,15 +464,21 @@ The project's own rows are listed in the following table, from the same run
      - met
    * - Phase margin of the VG loop (crossover)
      - at least 45°
-     - 59.6° (8.5 MHz)
+     - 59.5° (8.5 MHz)
      - **52.5° (9.6 MHz)**
-     - 69.5° (7.0 MHz)
+     - 69.4° (7.0 MHz)
      - met
    * - Phase margin of the VC loop (crossover)
      - at least 45°
-     - 69.6° (36 MHz)
-     - **63.9° (43 MHz)**
-     - 75.8° (29 MHz)
+     - 68.8° (36 MHz)
+     - **63.0° (43 MHz)**
+     - 75.1° (29 MHz)
+     - met
+   * - Model against transistors, photons inside the dead time
+     - 1 LSB
+     - **0.070 LSB**
+     - 0.065 LSB
+     - 0.045 LSB
      - met
 
 The drawn cells' own rows, from the same run (extracted), are a mean step of
@@ -506,7 +499,7 @@ attempts were made on the schematic counter before the pixel was drawn. A
 longer MNT (2/2 µm) brought the drop from 5.4% to 4.6%, and five replica
 copy fingers with a smaller Cp, for a larger Vod, brought it to about 2.3%
 and the INL to 0.91 to 1.13 LSB on the schematic. The drawn pixel lands at
-0.95 to 1.30 LSB, and no attempt was made on it.
+0.94 to 1.30 LSB, and no attempt was made on it.
 
 5.4 Curves
 ~~~~~~~~~~
@@ -530,7 +523,7 @@ The mean step against the supply at tt is shown below. The 3.3 V points are
 the period bench of the same run. The 3.0 V and 3.6 V points are the period
 bench at the crossings tt_3v0 and tt_3v6, run by ``make plots``
 (``signoff sim crossings/crossings.toml period``) on 2026-12-24 at commit
-e872840 (extracted).
+e5b4ae3 (extracted).
 
 .. image:: supply.png
 
@@ -608,20 +601,24 @@ table's ranges are read from the bench's table file.
      - slow_cold
      - fast_hot
    * - Largest error over 256 counts (row ``model``)
-     - **0.128 LSB**
-     - **0.213 LSB**
-     - **0.355 LSB**
+     - **0.122 LSB**
+     - **0.204 LSB**
+     - **0.359 LSB**
    * - Error at count 256
-     - 0.128 LSB
-     - 0.213 LSB
-     - 0.355 LSB
+     - 0.122 LSB
+     - 0.204 LSB
+     - 0.359 LSB
+   * - Largest error on the burst record (row ``model_burst``)
+     - **0.070 LSB**
+     - **0.065 LSB**
+     - **0.045 LSB**
    * - LSB, the staircase's mean step
      - 3.586 mV
      - 3.017 mV
      - 4.220 mV
    * - Table step at mid-scale
-     - 3.589 mV
-     - 3.019 mV
+     - 3.588 mV
+     - 3.020 mV
      - 4.218 mV
    * - Table step, top to bottom of the range
      - 3.640 to 3.525 mV
@@ -631,14 +628,33 @@ table's ranges are read from the bench's table file.
      - −11.5 to −8.3 V/s
      - −9.5 to −7.0 V/s
      - −20.1 to −2.7 V/s
-   * - Dead time
+   * - dead, photon to the anode's 10% point
      - 11.08 ns
      - 10.51 ns
      - 12.29 ns
+   * - restart, before the 10% point
+     - 0.62 ns
+     - 0.52 ns
+     - 0.63 ns
+   * - count, after the 10% point
+     - 0.16 ns
+     - 0.26 ns
+     - 0.15 ns
+   * - recover, avalanche to the next cycle's 10% point
+     - 26.53 ns
+     - 25.07 ns
+     - 29.66 ns
    * - Bench time (staircase alone)
-     - 717 s (625 s)
-     - 734 s (639 s)
-     - 672 s (587 s)
+     - 2134 s (1651 s)
+     - 2148 s (1645 s)
+     - 2088 s (1604 s)
+
+So a second photon counts from 11.24 ns after the first at tt, 10.77 ns at
+slow_cold and 12.44 ns at fast_hot; one from 0.52 to 0.63 ns before the 10%
+point to 0.15 to 0.26 ns after it is lost but restarts the quench;
+and a cycle that follows another closely ends 25.1 to 29.7 ns after the
+avalanche before it. The bench times were taken while every other bench of
+the CI run shared the machine.
 
 The error grows steadily with the count and keeps one sign at each corner,
 as a small systematic difference between the table's steps and those of the
@@ -699,10 +715,10 @@ crossings of the record meet every row that their benches print.
 
 The mismatch bench runs 32 counts at tt with 20 fixed seeds, each a draw of
 the kit's mismatch models on the extracted pixel, column load and replica.
-The step's sigma over its mean was 2.08% against the specification's 3%
+The step's sigma over its mean was 2.09% against the specification's 3%
 (same run as section 5, extracted). Twenty samples pass
 the 3% limit with 95% confidence only if the true sigma over mean is about
-2.3% or less, so 2.08% leaves little room. Vod mismatch comes from the
+2.3% or less, so 2.09% leaves little room. Vod mismatch comes from the
 threshold of MNT and of the replica copies and from the IREP mirror.
 
 9 Power
@@ -795,13 +811,13 @@ as section 5).
      - slow_cold
      - fast_hot
    * - Step shift, 4 pixels sharing VG and VC at 50 Mcps
+     - 0.04%
+     - 0.11%
      - 0.03%
-     - 0.13%
-     - 0.00%
    * - Step shift of one window, 64 pixels firing at once
      - 7.8%
      - 7.3%
-     - 8.2%
+     - 8.1%
    * - VG overshoot, 83 µA load step
      - 0.0%
      - 0.0%
@@ -811,20 +827,20 @@ as section 5).
      - 0.0%
      - 0.0%
    * - VG loop phase margin
-     - 59.6°
+     - 59.5°
      - 52.5°
-     - 69.5°
+     - 69.4°
    * - VC loop phase margin
-     - 69.6°
-     - 63.9°
-     - 75.8°
+     - 68.8°
+     - 63.0°
+     - 75.1°
 
 Four pixels sharing VG and VC at 50 Mcps change the step by at most
-0.13%, so steady counting across a column costs little. A column
+0.11%, so steady counting across a column costs little. A column
 whose 64 pixels fire within the same window is the open case. Every WIN edge
 draws charge from VG within the window, VG and with it VC sag while c is
 being charged, and the step of that window falls. The drawn column loses
-7.3 to 8.2% of a window's step against a pixel firing alone, against the
+7.3 to 8.1% of a window's step against a pixel firing alone, against the
 project's own 2% row (pending). In a flash-LiDAR frame this appears as a
 gain error that depends on how many pixels of a column fire together. A
 pixel that fires late against the other 63 (review finding D2) and a column
@@ -983,7 +999,7 @@ caught. They are listed in the following table.
      - 10.9%, 10.3% and 13.9% against 5%
    * - small_vg_compensation: the replica's VG compensation capacitor drawn at a tenth of its size
      - VG loop margin
-     - 16.0°, 17.7° and 14.9° against 45°
+     - 15.9°, 17.6° and 14.8° against 45°
 
 The three faults were caught in the same run as section 5. The figures of
 the two circuit faults come from that run's fault runs and from
@@ -1003,12 +1019,14 @@ The leaf schematics were redrawn as circuits for this release. Each redrawn
 netlist was compared with the one before, comment lines dropped and lines
 sorted, and all six leaves and the pixel were identical device for device.
 
-The CI run of section 5 took 1915 s of wall time on 8 cores, with the
-sign-off spec stage at 1562 s and the faults at 268 s, while other
-simulations shared the machine. Its 64 simulations took about 200
-CPU-minutes. The longest were linearity at slow_cold (766 s), rearm at
-slow_cold (746 s), linearity at tt (740 s) and the model bench at slow_cold
-(734 s).
+The CI run of section 5 took 4789 s of wall time on 8 cores, with the
+sign-off spec stage at 4049 s and the faults at 600 s. Its simulations took
+about 548 CPU-minutes by bash's time around each ``signoff run``. The
+longest were the model bench at slow_cold (2149 s), rearm at slow_cold
+(2144 s) and the model bench at tt (2135 s). The benches that did not
+change took about half as long in the CI run at commit 63dfe13, on the
+machine of that day (275 CPU-minutes in all), so the machine sets much of
+these figures.
 
 15 Open items
 -------------
@@ -1027,7 +1045,7 @@ which CI prints. They are listed in the following table.
    * - lean_timing_chain, rows_hot_3v0
      - The lean quench and shaper, and the own rows at 105 °C and 3.0 V that come with them, are not built into this revision.
    * - column_full
-     - 7.3 to 8.2% against the project's 2% (section 10), after three recorded attempts.
+     - 7.3 to 8.1% against the project's 2% (section 10), after three recorded attempts.
    * - column_skew, column_real_pixels
      - A pixel firing late against the other 63, and a column of 64 real pixels with supply line resistance, are not simulated (review findings D2 and D3).
    * - crossings
@@ -1037,4 +1055,4 @@ which CI prints. They are listed in the following table.
    * - quench_pmos_terminals, kit_symbol_values
      - Found while the schematics were redrawn: the quench names the VDD side of its pmos devices as drain, and the kit's MIM and rppd symbols show unevaluated value text. Neither changes a netlist.
    * - ci_cpu_budget
-     - The whole CI run takes about 275 CPU-minutes, against the 150 that let a 2-core machine finish inside 120 minutes.
+     - The whole CI run took about 548 CPU-minutes on the machine of section 14 (275 on the machine of the run before), against the 150 that let a 2-core machine finish inside 120 minutes.

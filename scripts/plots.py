@@ -130,7 +130,8 @@ def model(spec, output):
         path = os.path.join(run_folder(spec, "model", corner), "compare.txt")
         counts, errors = [], []
         with open(path) as handle:
-            if handle.readline().split() != ["count", "transistor_volts", "model_volts", "error_lsb"]:
+            # The staircase's sample n is taken after n counts
+            if handle.readline().split() != ["sample", "transistor_volts", "model_volts", "error_lsb"]:
                 raise RunError(f"{path}: no header")
             for line in handle:
                 fields = line.split()

@@ -2,7 +2,7 @@
 
 moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a MIM capacitor C of 0.85 pF (the plan's 1 pF, trimmed on the extracted step). The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column holds VC one copy of the transfer device's gate-source voltage below VG, so the overdrive, and with it the step, follows neither supply nor threshold. Two local loops in the replica keep VG and VC stiff. The replica also makes VBN, the gate voltage of a 4 µA copy, on a column track of its own, for the current-starved timing stages of the next pixel revision; the pixel of this revision does not use it yet. The metering capacitor Cp returns to VG, and the window line WIN is lifted from VDD before its last part is taken from VG, so a column whose pixels fire together draws little charge from VG. Every device is sg13_hv MOS, rppd or cap_cmim, at 3.0 to 3.6 V, from −40 to 105 °C.
 
-The pixel, the column load and the replica are drawn in Magic, and every row of the specification is judged on their extracted netlists. A real-number SystemVerilog model of the counter follows the extracted transistors within 0.36 LSB over 256 counts at every corner. The datasheet is `doc/datasheet.rst`.
+The pixel, the column load and the replica are drawn in Magic, and every row of the specification is judged on their extracted netlists. A real-number SystemVerilog model of the counter follows the extracted transistors within 0.36 LSB over 256 counts, and within 0.07 LSB on photons inside the dead time, at every corner (CI run named under Results). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -47,7 +47,7 @@ Each drawn cell also has a configuration of its own (kind analog, with the locke
 
 ## Results
 
-Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-24 at commit 63dfe13, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the model row compares the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
+Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-24 at commit e5b4ae3, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the two model rows compare the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
 
 The specification's rows are listed in the following table (extracted, worst of the three corners in bold where a row is judged at all three).
 
@@ -84,6 +84,7 @@ The project's own rows are listed in the following table, from the same run (ext
 | VC overshoot after an 11.5 µA step | 20% | 0.0% | 0.0% | 0.0% | met |
 | Phase margin of the VG loop (crossover) | at least 45° | 59.5° (8.5 MHz) | **52.5° (9.6 MHz)** | 69.4° (7.0 MHz) | met |
 | Phase margin of the VC loop (crossover) | at least 45° | 68.8° (36 MHz) | **63.0° (43 MHz)** | 75.1° (29 MHz) | met |
+| Model against transistors, photons inside the dead time | 1 LSB | **0.070 LSB** | 0.065 LSB | 0.045 LSB | met |
 
 The peak VGS magnitude of the full-swing devices is reported by the deadtime and linearity benches. It reaches 3.77 V at fast_hot and 3.49 V at tt, above the kit's 3.3 V rating, because the avalanche edge lifts the gate of MN2 above VDD and the 3.6 V corner exceeds the rating by 0.3 V.
 
@@ -91,7 +92,7 @@ The crossings of the specification's ranges were run outside CI by `make crossin
 
 ### Model
 
-`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. OUT droops by droop(OUT) between events. A photon in the hold-off, earlier than `restart` before the anode's 10% point F, is lost and changes nothing; a later one starts a new quench cycle that ends at max(t + dead, t_prev + recover), and takes step(OUT) if it comes `count` or more after F. The command bench `model/model.tcl` builds the step and droop tables and the four times from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept; photon pairs at mid-scale bisected to 0.1 ns for the loss rule), runs the model in Icarus, and compares it with the transistors on a 256-count staircase (row `model`) and on a burst record with photons inside the dead time (own row `model_burst`). In the run above it took 958 s at tt and 997 s at slow_cold, while other simulations shared the machine. Its agreement is in the table above.
+`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. OUT droops by droop(OUT) between events. A photon in the hold-off, earlier than `restart` before the anode's 10% point F, is lost and changes nothing; a later one starts a new quench cycle that ends at max(t + dead, t_prev + recover), and takes step(OUT) if it comes `count` or more after F. The command bench `model/model.tcl` builds the step and droop tables and the four times from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept; photon pairs at mid-scale bisected to 0.1 ns for the loss rule), runs the model in Icarus, and compares it with the transistors on a 256-count staircase (row `model`) and on a burst record with photons inside the dead time (own row `model_burst`). In the run above the loss rule came out as restart 0.52 to 0.63 ns before the 10% point, count 0.15 to 0.26 ns after it and recover 25.1 to 29.7 ns over the three corners, and the bench took 2088 to 2148 s while the rest of CI shared the machine. Its agreement is in the tables above.
 
 ### Faults
 
@@ -110,29 +111,29 @@ The reset noise of C and Cp is an estimate from .noise and kT/C, because transie
 
 Also pending: the lean timing chain and the own rows at 105 °C and 3.0 V that come with it; the crossings at 3.0 V and high temperature, where the quench and shaper are too slow at every process corner, typical included (dead time 15.5 ns at ff and 105 °C, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the 2.81 mV step at ff, −40 °C, 3.6 V (doc/crossings.rst); the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
 
-The settle and column benches reached their operating points only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
+The settle bench reached its operating point only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
 
 ### CI time
 
-The CI run above took 2598 s of wall time on 8 cores while other simulations shared the machine. bash's time around each `signoff run` gave the CPU time in the following table (user and system time of every simulation that signoff waited for).
+The CI run above took 4789 s of wall time on 8 cores. bash's time around each `signoff run` gave the CPU time in the following table (user and system time of every simulation that signoff waited for).
 
 | Configuration | CPU-minutes | Wall time |
 |---|---|---|
-| moscount (spec and faults) | 270.6 | 2507 s |
-| pixel | 3.6 | 73 s |
-| colload | 0.2 | 6 s |
-| replica | 0.3 | 7 s |
-| whole run | 274.7 | 2598 s |
+| moscount (spec and faults) | 542.1 | 4651 s |
+| pixel | 5.1 | 106 s |
+| colload | 0.6 | 13 s |
+| replica | 0.5 | 10 s |
+| whole run | 548.3 | 4789 s |
 
-`scripts/ci_time.py` sums the run folders by stage from their file times, which counts waiting on a shared machine as well: cells 4.1, spec 255.1 and faults 24.7 CPU-minutes. The whole run is nearly twice the 150 CPU-minutes that let a 2-core machine finish inside 120 minutes, so it stands in the pending list (`ci_cpu_budget`). The five longest single simulations are listed in the following table.
+`scripts/ci_time.py` sums the run folders by stage from their file times, which counts waiting on a shared machine as well: cells 6.1, spec 512.4 and faults 41.4 CPU-minutes. The benches that did not change took about twice as long as in the CI run at commit 63dfe13 on the machine of that day (275 CPU-minutes in all), and the model bench added its burst record and loss-rule runs. The whole run is over three times the 150 CPU-minutes that let a 2-core machine finish inside 120 minutes, so it stands in the pending list (`ci_cpu_budget`). The model, linearity and rearm benches may take an hour each, because linearity and rearm passed signoff's default 30 minutes in the CI run at commit c886051 on this machine. The five longest single simulations are listed in the following table.
 
 | Bench | Corner | Time |
 |---|---|---|
-| rearm | slow_cold | 1190 s |
-| model | slow_cold | 997 s |
-| model | tt | 958 s |
-| rearm | tt | 950 s |
-| linearity | slow_cold | 916 s |
+| model | slow_cold | 2149 s |
+| rearm | slow_cold | 2144 s |
+| model | tt | 2135 s |
+| model | fast_hot | 2088 s |
+| rearm | tt | 1875 s |
 
 ## Use
 
