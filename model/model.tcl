@@ -143,17 +143,23 @@ VSEL      sel_source  0  {vdd}
 RSEL      sel_source  SEL    1k"
 }
 
-#--- transistor staircase -----------------------------------------------------------
-# The linearity bench's drive: reset, exposure and select through 1 kohm,
-# photons every 20 ns from 600 ns, each count sampled 1 ns before the next.
-set body [rig staircase]
-append body "
-VRST      rst_source  0  PULSE(0 {vdd} 100n 1n 1n 10u 20u)
+# The linearity bench's drive: reset released at 101 ns, exposure opened at
+# 561 ns and the row selected, each through 1 kohm
+proc frame_controls {} {
+    return "VRST      rst_source  0  PULSE(0 {vdd} 100n 1n 1n 10u 20u)
 RRST      rst_source  RST_N  1k
 VEXP      exp_source  0  PULSE(0 {vdd} 560n 1n 1n 10u 20u)
 REXP      exp_source  EXP    1k
 VSEL      sel_source  0  PULSE(0 {vdd} 2n 1n 1n 10u 20u)
-RSEL      sel_source  SEL    1k
+RSEL      sel_source  SEL    1k"
+}
+
+#--- transistor staircase -----------------------------------------------------------
+# The frame drive, photons every 20 ns from 600 ns, each count sampled 1 ns
+# before the next.
+set body [rig staircase]
+append body "
+[frame_controls]
 VTRIG     TRIG  0  PULSE(0 1 ${first_ns}n 50p 50p 0.2n ${period_ns}n $counts)
 
 .tran 20p [expr {($first_ns + $counts * $period_ns + 10) / 1000.0}]u 0 0.25n
@@ -222,12 +228,7 @@ print burst_$k
 }
 set body [rig burst]
 append body "
-VRST      rst_source  0  PULSE(0 {vdd} 100n 1n 1n 10u 20u)
-RRST      rst_source  RST_N  1k
-VEXP      exp_source  0  PULSE(0 {vdd} 560n 1n 1n 10u 20u)
-REXP      exp_source  EXP    1k
-VSEL      sel_source  0  PULSE(0 {vdd} 2n 1n 1n 10u 20u)
-RSEL      sel_source  SEL    1k
+[frame_controls]
 $trigger)
 
 .tran 20p [expr {([lindex $burst_samples end] + 1) / 1000.0}]u 0 0.25n

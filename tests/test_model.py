@@ -13,12 +13,15 @@ CASES = os.path.join(ROOT, "tests", "cases")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("counter.sv", "bench.sv")]
 
 
+def build(image, sources):
+    """Compile the model and its bench into an Icarus image."""
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    return image
+
+
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    image = folder / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *SOURCES], check=True)
-    return image
+    return build(tmp_path_factory.mktemp("model") / "model.vvp", SOURCES)
 
 
 def run(compiled, folder, table, photons, samples, out_release=3.2):
@@ -112,9 +115,7 @@ def test_wrong_rule_fails_a_rule_case(tmp_path, patch):
         shutil.copy(source, copy)
     with open(os.path.join(CASES, patch)) as handle:
         subprocess.run(["patch", "-s", "-p2"], stdin=handle, cwd=copy, check=True)
-    image = tmp_path / "wrong.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image),
-                    str(copy / "counter.sv"), str(copy / "bench.sv")], check=True)
+    image = build(tmp_path / "wrong.vvp", [copy / os.path.basename(source) for source in SOURCES])
     failed = []
     for name in sorted(RULE_CASES):
         folder = tmp_path / name
