@@ -71,7 +71,7 @@ check: netlists test signoff
 # drawn cells; the window sweep reaches an inner node, so it runs on the
 # schematic. Every run is kept, failures too, and the summary collects the
 # first line of each.
-CROSS_CORNERS := ss_cold_3v0 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6 tt_3v0 tt_3v6 ss_cold_bcs ff_hot_wcs
+CROSS_CORNERS := ss_cold_3v0 ff_hot_3v0 ss_hot_3v0 ff_cold_3v6 tt_3v0 tt_3v6 ss_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSS_BENCHES := linearity deadtime rearm window secondstep stability loopgain powerup
 CROSSDIR      := build/crossings
 JOBS          ?= 4
