@@ -8,7 +8,7 @@ T {counter.sch  Charge-transfer counter with Cp reset} -40 -420 0 0 0.4 0.4 {}
 T {reset and transfer path} -40 -370 0 0 0.3 0.3 {}
 T {long L holds its off-current on OUT to a few pA at 105 C} 210 -250 0 0 0.2 0.2 {}
 T {narrow, so the channel charge it leaves on b at turn-off keeps b below VDD + 0.2 V} 210 -130 0 0 0.2 0.2 {}
-T {W/L 2u/1u as two 1u/1u fingers, the finger that the replica copies at 8 uA each} 210 -10 0 0 0.2 0.2 {}
+T {W/L 2u/1u as two 1u/1u fingers, the finger that the replica copies at 6.7 uA each} 210 -10 0 0 0.2 0.2 {}
 T {settles c to 0.1 percent of Vod within 2 ns after CRST rises} 210 110 0 0 0.2 0.2 {}
 T {capacitors} 720 -260 0 0 0.3 0.3 {}
 T {about 7 fF to VG, flat to fit beside C; its share of the step follows VG - VC before the window and not VG sagging inside it} 860 180 0 0 0.2 0.2 {}

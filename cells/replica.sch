@@ -8,7 +8,7 @@ T {replica.sch  Column replica bias for VG and VC} -40 -300 0 0 0.4 0.4 {}
 T {bias mirror from IREP} -40 -200 0 0 0.3 0.3 {}
 T {reference diode for IREP = 20 uA, legs take 10 uA per 10u finger} 210 390 0 0 0.2 0.2 {}
 T {sinks copies plus MPF standing current} 3660 390 0 0 0.2 0.2 {}
-T {sets the copies current, 4 x IREP} 3660 90 0 0 0.2 0.2 {}
+T {sets the copies current, 2 x IREP} 3660 90 0 0 0.2 0.2 {}
 T {VG from VDD less R1 times IREP} 540 -200 0 0 0.3 0.3 {}
 T {about 40 kOhm, VG = VDD - R1 x IREP} 750 90 0 0 0.2 0.2 {}
 T {same current density as MPD, so VG sits at GT} 1460 210 0 0 0.2 0.2 {}
@@ -16,7 +16,8 @@ T {narrow so XG stays low enough to keep MPS saturated; its drain VGD meets the 
 T {zero of the VG loop} 2430 370 0 0 0.2 0.2 {}
 T {CVG1 to CVG7, about 7 pF; Cp on VG and the WIN precharge leave little for it to hold} 5690 340 0 0 0.2 0.2 {}
 T {VC one copy Vgs below VG} 3490 -200 0 0 0.3 0.3 {}
-T {five fingers of 1u/1u like MNT at 8 uA each, so Vod is large against the drain shift of MNT} 3660 240 0 0 0.2 0.2 {}
+T {six fingers of 1u/1u like MNT at 6.7 uA each, so Vod is large against the drain shift of MNT} 3660 240 0 0 0.2 0.2 {}
+T {about 800 Ohm, 32 mV of Vod that barely moves with temperature, so Vod spreads less from cold to hot} 3660 310 0 0 0.2 0.2 {}
 T {feeds VC through VCD, backs off as pixels return charge} 4460 90 0 0 0.2 0.2 {}
 T {zero of the VC loop} 5080 195 0 0 0.2 0.2 {}
 T {CVC1 to CVC7, about 7 pF from VC to VG, so VC moves with VG} 5690 860 0 0 0.2 0.2 {}
@@ -101,9 +102,10 @@ N 3580 400 3580 430 {lab=VSS}
 N 3580 430 3570 430 {lab=VSS}
 N 3570 430 3570 440 {lab=VSS}
 N 3530 400 3530 470 {lab=IREP}
-N 3570 280 3570 370 {lab=VC}
+N 3570 280 3570 290 {lab=VS}
+N 3570 350 3570 370 {lab=VC}
 N 3530 250 3490 250 {lab=VG}
-N 3570 330 4250 330 {lab=VC}
+N 3570 360 4250 360 {lab=VC}
 N 4370 100 4380 100 {lab=VDD}
 N 4380 100 4380 70 {lab=VDD}
 N 4380 70 4370 70 {lab=VDD}
@@ -211,8 +213,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 600 220 0 0 {name=MPD w=10u l=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_pmos.sym} 1350 220 0 0 {name=MPS w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1850 100 0 0 {name=MPP w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2300 380 0 0 {name=RZG w=0.5u l=30u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3550 250 0 0 {name=MNC w=5u l=1u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3550 250 0 0 {name=MNC w=6u l=1u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4350 100 0 0 {name=MPF w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3570 320 0 0 {name=RS w=0.5u l=1.3u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 4950 205 0 0 {name=RZC w=0.5u l=86u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5750 0 2 0 {name=CZG1 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 6230 0 2 0 {name=CZG2 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
@@ -242,7 +245,7 @@ C {sg13g2_pr/cap_cmim.sym} 8150 780 0 0 {name=CVC6 w=26u l=27u m=1 model=cap_cmi
 C {sg13g2_pr/cap_cmim.sym} 8630 780 0 0 {name=CVC7 w=26u l=27u m=1 model=cap_cmim spiceprefix=X}
 C {ipin.sym} -60 320 0 0 {name=p1 lab=IREP}
 C {opin.sym} 1550 -60 0 0 {name=p2 lab=VG}
-C {opin.sym} 4250 330 0 0 {name=p3 lab=VC}
+C {opin.sym} 4250 360 0 0 {name=p3 lab=VC}
 C {iopin.sym} -60 -60 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -60 560 0 1 {name=p5 lab=VSS}
 C {opin.sym} 1970 160 0 0 {name=p6 lab=VGD}
@@ -285,3 +288,4 @@ C {lab_pin.sym} 3090 700 0 0 {name=l31 sig_type=std_logic lab=PB}
 C {gnd.sym} 3170 890 0 0 {name=l32 lab=VSS global=false}
 C {gnd.sym} 4070 890 0 0 {name=l33 lab=VSS global=false}
 C {lab_wire.sym} 3300 760 0 0 {name=l34 sig_type=std_logic lab=VBN}
+C {lab_wire.sym} 3570 285 0 0 {name=l35 sig_type=std_logic lab=VS}

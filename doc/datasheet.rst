@@ -13,8 +13,8 @@ integration capacitor C, so OUT falls by one step of Cp·Vod/C, about 3.6 mV,
 for every avalanche, up to 256 counts. The step is set by Cp/C and by the
 overdrive Vod = VG − VC − Vth of the transfer device MNT, and not by the
 pulse width or the count rate. A replica of MNT in each column sets VC one
-gate-source voltage below VG, so Vod follows neither the supply nor the
-threshold. After exposure the count is read through a source follower and a
+gate-source voltage and a fixed resistor drop below VG, so Vod follows
+neither the supply nor the threshold. After exposure the count is read through a source follower and a
 row-select switch onto a column line with a 10 µA load.
 
 Every device is sg13_hv MOS, rppd or cap_cmim. The supply is 3.0 to 3.6 V
@@ -65,7 +65,8 @@ The blocks are listed in the following table.
      - nmos mirror that sinks 10 µA from COL, referenced to IBN.
    * - replica
      - VG made from VDD through a kit resistor, looped copies of MNT from VG
-       to VC, and MIM decoupling. Two local loops hold VG and VC stiff.
+       to VC through a series resistor of about 800 Ω, and MIM decoupling.
+       Two local loops hold VG and VC stiff.
 
 2 Pins
 ------

@@ -169,8 +169,8 @@ at 3.0 V and 3.371 mV at 3.6 V (+0.24%). Over 256 counts the crossings run
 gave 3.649 mV at 3.0 V and 3.531 mV at 3.6 V (−3.2%, linearity, extracted),
 so R3 is not met over the full range and stands in the pending list.
 
-R8 is met differently from the plan. The replica copies are five 1/1 µm
-fingers (5 µm²) at 8 µA each, not 20 µm², because a larger overdrive was
+R8 is met differently from the plan. The replica copies are six 1/1 µm
+fingers (6 µm²) at 6.7 µA each, not 20 µm², because a larger overdrive was
 needed to hold INL (see the failure notes). The larger overdrive also
 shrinks the share of every threshold offset. The mismatch bench with 20
 fixed seeds at tt gave a step sigma/mean of 2.08% on the extracted pixel

@@ -370,14 +370,14 @@ via 2 30.4 $r1_bottom
 set c_x    20.0
 set c_y    606.0
 set c_tap  [expr {$c_y + 1.1}]
-device MNC   sg13_hv_nmos $c_x $c_y 0 {*}[hv 1 1 5 topc 0 botc 1]
-device MNCDL sg13_hv_nmos [expr {$c_x - 4.74}] $c_y 0 {*}[hv 1 1 1 topc 0 botc 1]
-device MNCDR sg13_hv_nmos [expr {$c_x + 4.74}] $c_y 0 {*}[hv 1 1 1 topc 0 botc 1]
+device MNC   sg13_hv_nmos $c_x $c_y 0 {*}[hv 1 1 6 topc 0 botc 1]
+device MNCDL sg13_hv_nmos [expr {$c_x - 5.43}] $c_y 0 {*}[hv 1 1 1 topc 0 botc 1]
+device MNCDR sg13_hv_nmos [expr {$c_x + 5.43}] $c_y 0 {*}[hv 1 1 1 topc 0 botc 1]
 
 # Tap above, dummies onto it
-tie p [expr {$c_x - 5.8}] $c_tap [expr {$c_x + 5.8}] [expr {$c_tap + 0.3}]
+tie p [expr {$c_x - 6.5}] $c_tap [expr {$c_x + 6.5}] [expr {$c_tap + 0.3}]
 foreach s {-1 1} {
-  set xd [expr {$c_x + $s * 4.74}]
+  set xd [expr {$c_x + $s * 5.43}]
   foreach side {-1 1} {
     set xs [expr {$xd + $side * 0.69}]
     rect m1 [expr {$xs - 0.13}] [expr {$c_y + 0.4}] [expr {$xs + 0.13}] [expr {$c_tap + 0.2}]
@@ -385,26 +385,42 @@ foreach s {-1 1} {
   set xo [expr {$xd + $s * 0.69}]
   rect m1 [expr {$xo - $s * 0.46}] [expr {$c_y - 0.705}] [expr {$xo + $s * 0.13}] [expr {$c_y - 0.3}]
 }
-set x [expr {$c_x - 4.74}]
+set x [expr {$c_x - 5.43}]
 set y [expr {$c_tap + 0.15}]
 via 1 $x $y
 hwire 2 $x 1.6 $y
 via 2 1.6 $y
 
-# VC and XC bars
-set vc_bar  [expr {$c_y + 0.35}]
+# VS and XC bars: sources on VS, drains on XC
+set vs_bar  [expr {$c_y + 0.35}]
 set xc_bar  [expr {$c_y - 0.15}]
-for {set k 0} {$k <= 5} {incr k} {
-  via 1 [expr {$c_x - 3.45 + 1.38 * $k}] [expr {$k % 2 ? $xc_bar : $vc_bar}]
+for {set k 0} {$k <= 6} {incr k} {
+  via 1 [expr {$c_x - 4.14 + 1.38 * $k}] [expr {$k % 2 ? $xc_bar : $vs_bar}]
 }
-hwire 2 $trunk(VC) [expr {$c_x + 2.07}] $vc_bar
-tap VC $vc_bar
-hwire 2 $trunk(XC) [expr {$c_x + 3.45}] $xc_bar
+hwire 2 $trunk(XC) [expr {$c_x + 2.76}] $xc_bar
 tap XC $xc_bar
+
+# RS lies on its side left of the copies, below their thick oxide: VC
+# trunk to its left head, its right head up on Metal1 to the VS bar.
+set rs_l   1.3
+set rs_y   603.6
+set rs_xr  12.5
+set rs_xl  [expr {$rs_xr - $rs_l - 0.56}]
+device RS rppd [expr {($rs_xl + $rs_xr) / 2.0}] $rs_y 90 w 0.5 l $rs_l bar 0 guard 0 vias 0 doports 0
+foreach x [list $rs_xl $rs_xr] {
+  rect m1 [expr {$x - 0.15}] [expr {$rs_y - 0.23}] [expr {$x + 0.15}] [expr {$rs_y + 0.23}]
+}
+via 1 $rs_xl $rs_y
+hwire 2 $trunk(VC) $rs_xl $rs_y
+tap VC $rs_y
+vwire 1 $rs_xr $rs_y $vs_bar 0.26
+via 1 $rs_xr $vs_bar
+hwire 2 $rs_xr [expr {$c_x + 4.14}] $vs_bar
+lappend extblock [expr {$rs_xl - 0.33}] [expr {$rs_y - 0.43}] [expr {$rs_xr + 0.33}] [expr {$rs_y + 0.43}]
 
 # VG from the left margin
 set vg_y 603.0
-set x [expr {$c_x - 1.38}]
+set x [expr {$c_x - 0.69}]
 drop $vg_y
 hwire 4 2.2 $x $vg_y 0.5
 vwire 4 $x $vg_y [expr {$c_y - 0.625}]

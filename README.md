@@ -1,6 +1,6 @@
 # moscount
 
-moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a MIM capacitor C of 0.85 pF (the plan's 1 pF, trimmed on the extracted step). The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column holds VC one copy of the transfer device's gate-source voltage below VG, so the overdrive, and with it the step, follows neither supply nor threshold. Two local loops in the replica keep VG and VC stiff. The replica also makes VBN, the gate voltage of a 4 µA copy, on a column track of its own, for the current-starved timing stages of the next pixel revision; the pixel of this revision does not use it yet. The metering capacitor Cp returns to VG, and the window line WIN is lifted from VDD before its last part is taken from VG, so a column whose pixels fire together draws little charge from VG. Every device is sg13_hv MOS, rppd or cap_cmim, at 3.0 to 3.6 V, from −40 to 105 °C.
+moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a MIM capacitor C of 0.85 pF (the plan's 1 pF, trimmed on the extracted step). The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column holds VC one copy of the transfer device's gate-source voltage and a fixed resistor drop below VG, so the overdrive, and with it the step, follows neither supply nor threshold, and the resistor's share, which barely moves with temperature, narrows the step's spread from cold to hot. Two local loops in the replica keep VG and VC stiff. The replica also makes VBN, the gate voltage of a 4 µA copy, on a column track of its own, for the current-starved timing stages of the next pixel revision; the pixel of this revision does not use it yet. The metering capacitor Cp returns to VG, and the window line WIN is lifted from VDD before its last part is taken from VG, so a column whose pixels fire together draws little charge from VG. Every device is sg13_hv MOS, rppd or cap_cmim, at 3.0 to 3.6 V, from −40 to 105 °C.
 
 The pixel, the column load and the replica are drawn in Magic, and every row of the specification is judged on their extracted netlists. A real-number SystemVerilog model of the counter follows the extracted transistors within 0.36 LSB over 256 counts, and within 0.07 LSB on photons inside the dead time, at every corner (CI run named under Results). The datasheet is `doc/datasheet.rst`.
 
