@@ -13,6 +13,13 @@ are recorded with the rest. The rearm runs of that pass used a deck whose
 reference point was later found broken, so their figures are left out here;
 section 4 gives the rearm runs made after the fix.
 
+The crossing ff_cold_wcs (ff, −40 °C, 3.6 V with wcs passives) was added
+on 2026-12-24, and the replica's VC copy gained its series resistor RS at
+commit a40e75c (failure notes, section 9). The linearity bench was then
+run again at every crossing, and section 2 gives those runs. Sections 3
+to 5 are from the runs that they name, with the replica before RS, and
+were not run again; ff_cold_wcs has no figures there.
+
 The crossings are listed in the following table.
 
 .. list-table::
@@ -59,6 +66,11 @@ The crossings are listed in the following table.
      - 3.0 V
      - −40 °C
      - bcs
+   * - ff_cold_wcs
+     - ff
+     - 3.6 V
+     - −40 °C
+     - wcs
    * - ff_hot_wcs
      - ff
      - 3.6 V
@@ -68,7 +80,10 @@ The crossings are listed in the following table.
 2 Counter and follower
 ----------------------
 
-The linearity bench gave the figures in the following table (extracted).
+The linearity bench was run at every crossing with ``signoff sim
+crossings/crossings.toml linearity --corner CROSSING`` on 2026-12-24 from
+a working tree equal to commit a40e75c (extracted). It gave the figures in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -82,71 +97,96 @@ The linearity bench gave the figures in the following table (extracted).
      - First step
      - Margin of b
    * - ss_cold_3v0
-     - 3.017 mV
-     - 0.030 LSB
-     - 0.95 LSB
-     - 0.808
-     - −2.2%
-     - 33 mV
-   * - ff_hot_3v0
-     - 3.887 mV
-     - **0.99 LSB**
-     - **2.00 LSB**
+     - 3.164 mV
+     - 0.038 LSB
+     - 1.00 LSB
      - 0.807
-     - +14.5%
+     - −2.7%
+     - 34 mV
+   * - ff_hot_3v0
+     - 3.863 mV
+     - **0.99 LSB**
+     - **1.99 LSB**
+     - 0.807
+     - +14.7%
      - 77 mV
    * - ss_hot_3v0
-     - 4.047 mV
+     - 4.011 mV
      - **0.99 LSB**
-     - **6.06 LSB**
+     - **3.09 LSB**
      - 0.790
-     - +8.5%
+     - +9.9%
      - 70 mV
    * - ff_cold_3v6
-     - **2.810 mV**
-     - 0.053 LSB
-     - 0.84 LSB
+     - 2.917 mV
+     - 0.018 LSB
+     - 0.91 LSB
      - 0.836
-     - −4.3%
-     - 2 mV
+     - +1.8%
+     - 70 mV
    * - tt_3v0
-     - 3.649 mV
-     - 0.027 LSB
-     - 1.21 LSB
-     - 0.807
-     - −1.9%
+     - 3.713 mV
+     - 0.028 LSB
+     - 1.24 LSB
+     - 0.806
+     - −2.0%
      - 41 mV
    * - tt_3v6
-     - 3.531 mV
-     - 0.033 LSB
-     - 0.98 LSB
+     - 3.594 mV
+     - 0.035 LSB
+     - 1.00 LSB
      - 0.823
      - −2.3%
      - 21 mV
    * - ss_cold_bcs
-     - 3.126 mV
-     - 0.041 LSB
-     - 1.04 LSB
-     - 0.808
-     - −3.4%
+     - 3.219 mV
+     - 0.040 LSB
+     - 1.08 LSB
+     - 0.807
+     - −3.1%
      - 31 mV
+   * - ff_cold_wcs
+     - 2.912 mV
+     - 0.047 LSB
+     - 0.79 LSB
+     - 0.836
+     - −3.5%
+     - 4.5 mV
    * - ff_hot_wcs
-     - 4.073 mV
+     - 4.107 mV
      - 0.024 LSB
-     - 1.13 LSB
-     - 0.823
-     - +2.4%
+     - 1.14 LSB
+     - 0.822
+     - +2.3%
      - 65 mV
 
+Before RS the same bench at ff_cold_wcs gave a mean step of 2.753 mV,
+below the specification's 2.8 mV (DNL 0.017 LSB, INL 0.78 LSB, margin of
+b 71 mV; commit e399361, extracted). That is the case that the crossing
+keeps.
+
 At 105 °C and 3.0 V both process corners of the record miss counts at the
-20 ns period, so DNL reaches −1 LSB and INL 2.0 and 6.1 LSB. The record ran
-tt at 3.0 V only at 27 °C; at 3.0 V and high temperature the quench and
-shaper are too slow at every process corner, typical included. At ff, −40 °C, 3.6 V the step is
-2.81 mV, inside the specification's 2.8 mV but below the 2.95 mV that the
-plan keeps for the range, and b keeps only 2 mV of margin. The mean step at
-tt moves by −3.2% from 3.0 to 3.6 V over 256 counts (linearity, extracted),
-against the 2% of review finding R3, so that case stands in the pending
-list as ``crossing_supply``.
+20 ns period, so DNL reaches −1 LSB and INL 1.99 and 3.09 LSB. The record
+ran tt at 3.0 V only at 27 °C; at 3.0 V and high temperature the quench and
+shaper are too slow at every process corner, typical included. At ff,
+−40 °C, 3.6 V the step is 2.917 mV with bcs and 2.912 mV with wcs
+passives, inside the specification's 2.8 mV but below the 2.95 mV that the
+plan keeps for the range. The mean step at tt moves by −3.2% from 3.0 to
+3.6 V over 256 counts, against the 2% of review finding R3, so that case
+stands in the pending list as ``crossing_supply``.
+
+The margin of b and the first step at ff, −40 °C, 3.6 V follow the state
+in which the window latch starts, which the operating point picks, not
+RST_N: in reset CRST is low and c floats, with WIN at VG in one state and
+at 0 in the other. The tile bench (32 counts) at ff_cold_wcs started in
+the first state with the replica before RS and in the second with RS:
+b sat 0.11 V and 0.18 V above VDD before the first photon, because in the
+second state c charges from 0 to VC through MNR after reset and lifts the
+floating b. The linearity runs were not probed for their state; their
+margins of b at ff_cold_wcs, 71 mV before RS and 4.5 mV with it, match the
+two tile runs. Design review finding E4 plans CRST held high
+through reset, part of the pending column_full work, and the case stands
+in the pending list as ``reset_state``.
 
 3 Quench, shaper and replica
 ----------------------------

@@ -684,7 +684,9 @@ row's 5.0 mV.
 
 Each block's shortest bench was run outside CI at the crossings of the
 ranges, on the extracted cells (``make crossings`` on 2026-12-23 at commit
-933008f, rearm at commit edbce08). The crossings and every figure are in
+933008f, rearm at commit edbce08, linearity again on 2026-12-24 at commit
+a40e75c with the crossing ff, −40 °C, 3.6 V with wcs passives added). The
+crossings and every figure are in
 the crossings record (moscount crossings, sections 2 to 4). Three cases miss
 rows there and stand in the pending list.
 
@@ -698,15 +700,16 @@ rows there and stand in the pending list.
      - At 3.0 V the quench and shaper are too slow at every process corner,
        typical included, and a 20 ns period loses counts below 105 °C as
        well. At 105 °C the dead time is 15.5 ns at ff, a 20 ns period misses
-       counts at ff and ss (DNL 0.99 LSB, INL 2.0 and 6.1 LSB), a second
+       counts at ff and ss (DNL 0.99 LSB, INL 1.99 and 3.09 LSB), a second
        photon below 20 ns is lost, and the first count after power-up is
        52% off at ss.
    * - tt, 3.0 to 3.6 V
      - The mean step over 256 counts moves by −3.2%, against the 2% that
        supply tracking was given.
    * - ff, −40 °C, 3.6 V
-     - The step is 2.81 mV, inside the specification's 2.8 mV but below
-       the 2.95 mV that the range keeps, and b keeps only 2 mV of margin.
+     - The step is 2.917 mV with bcs and 2.912 mV with wcs passives,
+       inside the specification's 2.8 mV but below the 2.95 mV that the
+       range keeps.
 
 The crossings record ran tt at 3.0 V only at 27 °C. The other five
 crossings of the record meet every row that their benches print.

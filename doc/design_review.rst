@@ -319,6 +319,11 @@ The review of revision 3 is covered as listed in the following table.
        hold-off photons change nothing; later lost ones restart the
        quench; closely following cycles end late.
      - model bench, own row ``model_burst`` (photons inside the dead time)
+   * - V7
+     - The replica's VC copy gains a series rppd of about 800 Ω and a
+       sixth finger, so Vod spreads less from cold to hot.
+     - linearity at the crossing ff, −40 °C, 3.6 V with wcs passives
+       (crossings record, section 2)
 
 6 Review of the column-drive change
 -----------------------------------

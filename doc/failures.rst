@@ -400,3 +400,39 @@ committed.
        then met the burst record within 0.05 to 0.07 LSB at the three
        corners. The model bench gets 60 minutes.
 
+
+9 Step at the cold fast crossing
+--------------------------------
+
+The failure met when the crossing ff, −40 °C, 3.6 V with wcs passives was
+added is listed in the following table. The figures come from ``signoff
+sim crossings/crossings.toml linearity --corner ff_cold_wcs`` on 2026-12-24
+at commits e399361 and a40e75c (256 counts, extracted) and from the tile
+bench (32 counts, extracted pixel) run through a scratch configuration
+outside the repository, with the replica's netlist edited there for each
+variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The mean step over 256 counts was 2.753 mV against the
+       specification's 2.8 mV. The crossings had run this point with bcs
+       passives only, where the step was 2.810 mV.
+     - Vod, the copies' gate-source voltage less MNT's at the window's
+       end, grows from cold to hot, so the cold crossings carry the lowest
+       steps. Here the window is also the shortest of the record, and MNT
+       ends it in the weak-inversion tail, where c still moves by about
+       n·kT/q for each e-fold of window. The wcs capacitor corner raises C
+       and Cp but not c's wiring: the tile gave 2.786 mV with wcs and
+       2.847 mV with bcs passives.
+     - RS, an rppd of about 800 Ω, between the copies' sources and VC,
+       and six copy fingers instead of five at the same 40 µA. RS adds
+       32 mV of Vod that barely moves with temperature, and the lower
+       current density takes about as much from the transistor part, which
+       is larger when hot. The tile moved by +5.6% at this crossing and
+       −0.7% at fast_hot; RS alone would have moved fast_hot by +5.1%, past
+       the tile row's 4.41 mV. The step is now 2.912 mV.
