@@ -175,7 +175,8 @@ end
 .endc
 .end
 "
-set found [values [simulate staircase $body]]
+set staircase_text [simulate staircase $body]
+set found [values $staircase_text]
 set staircase {}
 for {set n 0} {$n <= $counts} {incr n} {
     lappend staircase [value $found out_$n staircase]
@@ -253,12 +254,14 @@ for {set k 0} {$k < [llength $burst_samples]} {incr k} {
 # Each run starts with OUT set by .ic, fires four windows at the comparison
 # period and keeps the last three, because the first meets b and VC as the
 # operating point left them rather than as a running count does.
-# The operating point with OUT held low fails at slow_cold from a cold
-# start, so each run starts Newton from the last run's solution.
+# The operating point with OUT held fails at slow_cold from a cold start,
+# so the first run starts Newton from the staircase's operating point (the
+# pixel in reset, b at OUT's top level) and each later run from the run
+# before it.
 set photon_ns 40
 set table {}
 set dead_times {}
-set guess ""
+set guess [nodesets $staircase_text]
 for {set i 0} {$i < $levels} {incr i} {
     set level [expr {$out_first + 1.5 * $lsb - $i * ($out_first - $out_last) / ($levels - 1.0)}]
     set body [rig "steps $i"]
