@@ -281,8 +281,8 @@ recharge pulse in 0.1 ns steps and holds this to the project's rows
 ~~~~~~~~~~~~~~~~~
 
 Every figure of sections 5, 6, 8, 10 and 12, and the power row of section 9,
-comes from one run: ``.ci/run`` on a clean clone of main on 2026-12-24 at
-commit e5b4ae3, which ran ``signoff run`` on every configuration in
+comes from one run: ``.ci/run`` on a clean clone of main on 2026-12-25 at
+commit 8ad9863, which ran ``signoff run`` on every configuration in
 ``signoff/`` with the pixel, column load and replica extracted by Magic
 (capacitance only). Every figure there is therefore from the extracted
 layout, except the model rows, which compare the model with the extracted
@@ -304,26 +304,26 @@ worst corner in bold where a row is judged at all three).
      - State
    * - Mean step over 256 counts
      - 2.8 to 5.0 mV
-     - 3.59 mV
-     - **3.02 mV**
-     - 4.22 mV
+     - 3.65 mV
+     - **3.16 mV**
+     - 4.19 mV
      - met
    * - DNL at the column, 20 ns period
      - 0.5 LSB
-     - 0.030 LSB
-     - **0.036 LSB**
-     - 0.030 LSB
+     - 0.033 LSB
+     - **0.038 LSB**
+     - 0.029 LSB
      - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - INL at the column, endpoint fit
      - 1.5 LSB
-     - 1.07 LSB
-     - 0.94 LSB
+     - 1.09 LSB
+     - 1.00 LSB
      - **1.30 LSB**
      - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - INL, stretch
      - 1.0 LSB
-     - 1.07 LSB
-     - 0.94 LSB
+     - 1.09 LSB
+     - 1.00 LSB
      - **1.30 LSB**
      - stretch, missed at tt and fast_hot
    * - Dead time
@@ -334,19 +334,19 @@ worst corner in bold where a row is judged at all three).
      - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - Step change, 20 to 200 ns period
      - 5%
-     - 0.116%
-     - **0.131%**
-     - 0.078%
+     - **0.128%**
+     - 0.075%
+     - 0.070%
      - met at the three corners, missed at 3.0 V and high temperature (section 7)
    * - Droop over 20 µs at 105 °C, mid-scale
      - 2 LSB
-     - 0.048 LSB
-     - 0.038 LSB
-     - **0.076 LSB**
+     - 0.049 LSB
+     - 0.037 LSB
+     - **0.077 LSB**
      - met
    * - Step sigma/mean, 20 mismatch seeds
      - 3%
-     - 2.09%
+     - 1.69%
      - 
      - 
      - met
@@ -364,14 +364,14 @@ worst corner in bold where a row is judged at all three).
      - met
    * - Frame count error, 64 seeded arrivals
      - 1 count
-     - 0.44 counts
+     - 0.45 counts
      - 
      - 
      - met
    * - Column gain over the last 32 counts
      - at least 0.7
-     - 0.816
-     - **0.808**
+     - 0.815
+     - **0.807**
      - 0.822
      - met
    * - Column settling at 1 µs into 2 pF, stretch
@@ -382,9 +382,9 @@ worst corner in bold where a row is judged at all three).
      - stretch, met
    * - Model against transistors, 256 counts
      - 1 LSB
-     - 0.122 LSB
-     - 0.204 LSB
-     - **0.359 LSB**
+     - 0.105 LSB
+     - 0.163 LSB
+     - **0.331 LSB**
      - met
 
 5.2 Project rows
@@ -411,27 +411,27 @@ The project's own rows are listed in the following table, from the same run
      - met
    * - Rearm, largest partial OUT change
      - 2%
-     - 0.41%
-     - **0.69%**
+     - 0.38%
+     - **0.59%**
      - 0.56%
      - met
    * - Step shift, 4 pixels sharing VG and VC
      - 2%
-     - 0.04%
-     - **0.11%**
-     - 0.03%
+     - 0.02%
+     - **0.09%**
+     - 0.05%
      - met
    * - Step shift, 64 pixels firing at once, worst window
      - 2%
-     - 7.8%
-     - 7.3%
-     - **8.1%**
+     - 7.9%
+     - 7.2%
+     - **8.3%**
      - **missed**
    * - Margin of b inside VSS − 0.2 V to VDD + 0.2 V
      - at least 0 mV
-     - **29.7 mV**
-     - 33.3 mV
-     - 63.4 mV
+     - **29.8 mV**
+     - 33.7 mV
+     - 63.3 mV
      - met
    * - Window width at WIN's half level
      - 2 to 5 ns
@@ -441,15 +441,15 @@ The project's own rows are listed in the following table, from the same run
      - met
    * - Step of a second photon, dead time to 20 ns
      - 2%
-     - 0.52%
-     - 0.62%
-     - **0.67%**
+     - 0.54%
+     - 0.69%
+     - **0.70%**
      - met
    * - First count after power-up and reset
      - 2%
-     - 1.30%
-     - **1.58%**
-     - 1.20%
+     - 1.29%
+     - **1.54%**
+     - 1.26%
      - met
    * - VG overshoot after an 83 µA step
      - 20%
@@ -465,27 +465,27 @@ The project's own rows are listed in the following table, from the same run
      - met
    * - Phase margin of the VG loop (crossover)
      - at least 45°
-     - 59.5° (8.5 MHz)
-     - **52.5° (9.6 MHz)**
-     - 69.4° (7.0 MHz)
+     - 59.7° (8.5 MHz)
+     - **52.7° (9.6 MHz)**
+     - 69.5° (7.0 MHz)
      - met
    * - Phase margin of the VC loop (crossover)
      - at least 45°
-     - 68.8° (36 MHz)
-     - **63.0° (43 MHz)**
-     - 75.1° (29 MHz)
+     - 70.0° (33 MHz)
+     - **64.8° (38 MHz)**
+     - 75.8° (28 MHz)
      - met
    * - Model against transistors, photons inside the dead time
      - 1 LSB
-     - **0.070 LSB**
-     - 0.065 LSB
-     - 0.045 LSB
+     - **0.066 LSB**
+     - 0.062 LSB
+     - 0.047 LSB
      - met
 
 The drawn cells' own rows, from the same run (extracted), are a mean step of
-3.05 to 4.28 mV over the first 32 counts of the pixel alone (limit 3.01 to
+3.20 to 4.25 mV over the first 32 counts of the pixel alone (limit 3.01 to
 4.41 mV), a largest load-current error of 3.99% for the column load (limit
-5%) and VG − VC of 1.271 to 1.318 V at rest for the replica (limit 1.1 to
+5%) and VG − VC of 1.284 to 1.315 V at rest for the replica (limit 1.1 to
 1.5 V).
 
 5.3 Stretch rows
@@ -494,13 +494,13 @@ The drawn cells' own rows, from the same run (extracted), are a mean step of
 Column settling meets its stretch row at every corner with wide margin, so
 nothing was tried for it. The stretch INL of 1 LSB is missed at tt and
 fast_hot. The step falls by about 3% from the top of the range to the
-bottom (the model's step tables in section 6 show 3.2% at tt and 3.7% at
+bottom (the model's step tables in section 6 show 3.2% at tt and 3.6% at
 fast_hot), which bows the staircase by about 1 LSB at mid-scale. Two
 attempts were made on the schematic counter before the pixel was drawn. A
 longer MNT (2/2 µm) brought the drop from 5.4% to 4.6%, and five replica
 copy fingers with a smaller Cp, for a larger Vod, brought it to about 2.3%
 and the INL to 0.91 to 1.13 LSB on the schematic. The drawn pixel lands at
-0.94 to 1.30 LSB, and no attempt was made on it.
+1.00 to 1.30 LSB, and no attempt was made on it.
 
 5.4 Curves
 ~~~~~~~~~~
@@ -523,8 +523,8 @@ bench of the same run (extracted), is shown below.
 The mean step against the supply at tt is shown below. The 3.3 V points are
 the period bench of the same run. The 3.0 V and 3.6 V points are the period
 bench at the crossings tt_3v0 and tt_3v6, run by ``make plots``
-(``signoff sim crossings/crossings.toml period``) on 2026-12-24 at commit
-e5b4ae3 (extracted).
+(``signoff sim crossings/crossings.toml period``) on 2026-12-25 at commit
+8ad9863 (extracted).
 
 .. image:: supply.png
 
@@ -602,32 +602,32 @@ table's ranges are read from the bench's table file.
      - slow_cold
      - fast_hot
    * - Largest error over 256 counts (row ``model``)
-     - **0.122 LSB**
-     - **0.204 LSB**
-     - **0.359 LSB**
+     - **0.105 LSB**
+     - **0.163 LSB**
+     - **0.331 LSB**
    * - Error at count 256
-     - 0.122 LSB
-     - 0.204 LSB
-     - 0.359 LSB
+     - 0.088 LSB
+     - 0.159 LSB
+     - 0.331 LSB
    * - Largest error on the burst record (row ``model_burst``)
-     - **0.070 LSB**
-     - **0.065 LSB**
-     - **0.045 LSB**
+     - **0.066 LSB**
+     - **0.062 LSB**
+     - **0.047 LSB**
    * - LSB, the staircase's mean step
-     - 3.586 mV
-     - 3.017 mV
-     - 4.220 mV
+     - 3.650 mV
+     - 3.164 mV
+     - 4.192 mV
    * - Table step at mid-scale
-     - 3.588 mV
-     - 3.020 mV
-     - 4.218 mV
+     - 3.652 mV
+     - 3.167 mV
+     - 4.190 mV
    * - Table step, top to bottom of the range
-     - 3.640 to 3.525 mV
-     - 3.059 to 2.974 mV
-     - 4.275 to 4.119 mV
+     - 3.705 to 3.588 mV
+     - 3.208 to 3.117 mV
+     - 4.246 to 4.093 mV
    * - Droop table
-     - −11.5 to −8.3 V/s
-     - −9.5 to −7.0 V/s
+     - −11.5 to −8.2 V/s
+     - −9.5 to −6.9 V/s
      - −20.1 to −2.7 V/s
    * - dead, photon to the anode's 10% point
      - 11.08 ns
@@ -644,22 +644,23 @@ table's ranges are read from the bench's table file.
    * - recover, avalanche to the next cycle's 10% point
      - 26.53 ns
      - 25.07 ns
-     - 29.66 ns
+     - 29.65 ns
    * - Bench time (staircase alone)
-     - 2134 s (1651 s)
-     - 2148 s (1645 s)
-     - 2088 s (1604 s)
+     - 2254 s (1767 s)
+     - 2228 s (1760 s)
+     - 2172 s (1722 s)
 
 So a second photon counts from 11.24 ns after the first at tt, 10.77 ns at
 slow_cold and 12.44 ns at fast_hot; one from 0.52 to 0.63 ns before the 10%
 point to 0.15 to 0.26 ns after it is lost but restarts the quench;
-and a cycle that follows another closely ends 25.1 to 29.7 ns after the
+and a cycle that follows another closely ends 25.1 to 29.6 ns after the
 avalanche before it. The bench times were taken while every other bench of
 the CI run shared the machine.
 
-The error grows steadily with the count and keeps one sign at each corner,
-as a small systematic difference between the table's steps and those of the
-running count would. The droop table includes the 1 TΩ that every run
+The error keeps one sign at each corner and grows over most of the record
+(at tt it peaks at 0.105 LSB between counts 160 and 192 and ends at
+0.088 LSB), as a small systematic difference between the table's steps and
+those of the running count would. The droop table includes the 1 TΩ that every run
 puts from each node to ground for the operating point.
 
 The model's error against the transistors over the 256 counts at the three
@@ -719,10 +720,10 @@ crossings of the record meet every row that their benches print.
 
 The mismatch bench runs 32 counts at tt with 20 fixed seeds, each a draw of
 the kit's mismatch models on the extracted pixel, column load and replica.
-The step's sigma over its mean was 2.09% against the specification's 3%
+The step's sigma over its mean was 1.69% against the specification's 3%
 (same run as section 5, extracted). Twenty samples pass
 the 3% limit with 95% confidence only if the true sigma over mean is about
-2.3% or less, so 2.09% leaves little room. Vod mismatch comes from the
+2.3% or less, so 1.69% leaves some room. Vod mismatch comes from the
 threshold of MNT and of the replica copies and from the IREP mirror.
 
 9 Power
@@ -815,13 +816,13 @@ as section 5).
      - slow_cold
      - fast_hot
    * - Step shift, 4 pixels sharing VG and VC at 50 Mcps
-     - 0.04%
-     - 0.11%
-     - 0.03%
+     - 0.02%
+     - 0.09%
+     - 0.05%
    * - Step shift of one window, 64 pixels firing at once
-     - 7.8%
-     - 7.3%
-     - 8.1%
+     - 7.9%
+     - 7.2%
+     - 8.3%
    * - VG overshoot, 83 µA load step
      - 0.0%
      - 0.0%
@@ -831,20 +832,20 @@ as section 5).
      - 0.0%
      - 0.0%
    * - VG loop phase margin
-     - 59.5°
-     - 52.5°
-     - 69.4°
+     - 59.7°
+     - 52.7°
+     - 69.5°
    * - VC loop phase margin
-     - 68.8°
-     - 63.0°
-     - 75.1°
+     - 70.0°
+     - 64.8°
+     - 75.8°
 
 Four pixels sharing VG and VC at 50 Mcps change the step by at most
-0.11%, so steady counting across a column costs little. A column
+0.09%, so steady counting across a column costs little. A column
 whose 64 pixels fire within the same window is the open case. Every WIN edge
 draws charge from VG within the window, VG and with it VC sag while c is
 being charged, and the step of that window falls. The drawn column loses
-7.3 to 8.1% of a window's step against a pixel firing alone, against the
+7.2 to 8.3% of a window's step against a pixel firing alone, against the
 project's own 2% row (pending). In a flash-LiDAR frame this appears as a
 gain error that depends on how many pixels of a column fire together. A
 pixel that fires late against the other 63 (review finding D2) and a column
@@ -860,8 +861,11 @@ below come from the noise bench (``signoff sim signoff/moscount.toml noise``
 on 2026-12-24 at commit e872840, extracted, with a schematic follower for the
 read path). That bench has no row, so CI does not run it. Noise at OUT is
 given in LSB of the step at OUT and the read noise in LSB of the step at COL
-(2.94, 2.45 and 3.48 mV), both from the linearity bench of the run in
-section 5.
+(2.94, 2.45 and 3.48 mV), both from the linearity bench of the CI run of
+2026-12-24 at commit e5b4ae3 (extracted), before the replica's series
+resistor. The steps at OUT of section 5 are 1.8% and 4.9% larger at tt and
+slow_cold and 0.7% smaller at fast_hot, so the LSB figures here move by as
+much the other way.
 
 .. list-table::
    :header-rows: 1
@@ -1000,10 +1004,10 @@ caught. They are listed in the following table.
      - refused by LVS
    * - weak_cp_reset: MNR drawn 0.3/8 µm instead of 1/0.6 µm, schematic and layout
      - period row
-     - 10.9%, 10.3% and 13.9% against 5%
+     - 10.7%, 9.7% and 14.0% against 5%
    * - small_vg_compensation: the replica's VG compensation capacitor drawn at a tenth of its size
      - VG loop margin
-     - 15.9°, 17.6° and 14.8° against 45°
+     - 16.1°, 17.9° and 14.9° against 45°
 
 The three faults were caught in the same run as section 5. The figures of
 the two circuit faults come from that run's fault runs and from
@@ -1023,11 +1027,11 @@ The leaf schematics were redrawn as circuits for this release. Each redrawn
 netlist was compared with the one before, comment lines dropped and lines
 sorted, and all six leaves and the pixel were identical device for device.
 
-The CI run of section 5 took 4789 s of wall time on 8 cores, with the
-sign-off spec stage at 4049 s and the faults at 600 s. Its simulations took
-about 548 CPU-minutes by bash's time around each ``signoff run``. The
-longest were the model bench at slow_cold (2149 s), rearm at slow_cold
-(2144 s) and the model bench at tt (2135 s). The benches that did not
+The CI run of section 5 took 5314 s of wall time on 8 cores, with the
+sign-off spec stage at 4469 s and the faults at 681 s. Its simulations took
+about 574 CPU-minutes by bash's time around each ``signoff run``. The
+longest were the model bench at tt (2254 s) and at slow_cold (2228 s) and
+linearity at slow_cold (2187 s). The benches that did not
 change took about half as long in the CI run at commit 63dfe13, on the
 machine of that day (275 CPU-minutes in all), so the machine sets much of
 these figures.
@@ -1049,14 +1053,14 @@ which CI prints. They are listed in the following table.
    * - lean_timing_chain, rows_hot_3v0
      - The lean quench and shaper, and the own rows at 105 °C and 3.0 V that come with them, are not built into this revision.
    * - column_full
-     - 7.3 to 8.1% against the project's 2% (section 10), after three recorded attempts.
+     - 7.2 to 8.3% against the project's 2% (section 10), after three recorded attempts.
    * - column_skew, column_real_pixels
      - A pixel firing late against the other 63, and a column of 64 real pixels with supply line resistance, are not simulated (review findings D2 and D3).
    * - crossings
-     - Three crossings miss rows (section 7).
+     - Three crossings miss rows (section 7), and the window latch starts in a state that the operating point picks (reset_state).
    * - INL stretch
-     - 1.07 and 1.30 LSB at tt and fast_hot against 1 LSB (section 5.3). It gates nothing.
+     - 1.09 and 1.30 LSB at tt and fast_hot against 1 LSB (section 5.3). It gates nothing.
    * - quench_pmos_terminals, kit_symbol_values
      - Found while the schematics were redrawn: the quench names the VDD side of its pmos devices as drain, and the kit's MIM and rppd symbols show unevaluated value text. Neither changes a netlist.
    * - ci_cpu_budget
-     - The whole CI run took about 548 CPU-minutes on the machine of section 14 (275 on the machine of the run before), against the 150 that let a 2-core machine finish inside 120 minutes.
+     - The whole CI run took about 574 CPU-minutes on the machine of section 14 (275 on the machine of the run at commit 63dfe13), against the 150 that let a 2-core machine finish inside 120 minutes.

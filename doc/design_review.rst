@@ -173,8 +173,8 @@ R8 is met differently from the plan. The replica copies are six 1/1 µm
 fingers (6 µm²) at 6.7 µA each, not 20 µm², because a larger overdrive was
 needed to hold INL (see the failure notes). The larger overdrive also
 shrinks the share of every threshold offset. The mismatch bench with 20
-fixed seeds at tt gave a step sigma/mean of 2.08% on the extracted pixel
-(CI run of 2026-12-23 at commit 3b4552b, extracted).
+fixed seeds at tt gave a step sigma/mean of 1.69% on the extracted pixel
+(CI run of 2026-12-25 at commit 8ad9863, extracted).
 
 S1 is met by a recharge request that holds itself and retriggers once every
 hold-off for as long as the anode stays high. The rearm bench sweeps a
@@ -297,7 +297,7 @@ The review of revision 3 is covered as listed in the following table.
        of reset, and the weak-reset fault is aimed at the period row.
      - model bench at every corner in CI: the table step at mid-scale is within 0.1% of the staircase's
        mean step at every corner, and the weak-reset fault is caught by the
-       period row at 10.3 to 13.9% (same run)
+       period row at 9.7 to 14.0% (CI run of 2026-12-25 at commit 8ad9863)
    * - V3
      - Every bench runs on the extracted cells in CI. With the model bench
        added, the spec stage took 1562 s of wall time and the longest

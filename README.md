@@ -40,51 +40,51 @@ Each drawn cell also has a configuration of its own (kind analog, with the locke
 
 | Cell | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| pixel | Mean step over the first 32 counts | 3.01 to 4.41 mV | 3.63 mV | 3.05 mV | 4.28 mV |
+| pixel | Mean step over the first 32 counts | 3.01 to 4.41 mV | 3.69 mV | 3.20 mV | 4.25 mV |
 | colload | Largest load-current error, COL from 0.5 V to VDD − 1 V | 5% | 3.62% | 3.12% | 3.99% |
-| replica | VG − VC at rest | 1.1 to 1.5 V | 1.301 V | 1.271 V | 1.318 V |
+| replica | VG − VC at rest | 1.1 to 1.5 V | 1.306 V | 1.284 V | 1.315 V |
 
 
 ## Results
 
-Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-24 at commit e5b4ae3, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the two model rows compare the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
+Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-25 at commit 8ad9863, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the two model rows compare the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
 
 The specification's rows are listed in the following table (extracted, worst of the three corners in bold where a row is judged at all three).
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| Mean step over 256 counts | 2.8 to 5.0 mV | 3.59 mV | **3.02 mV** | 4.22 mV | met |
-| DNL at the column, 20 ns period | 0.5 LSB | 0.030 LSB | **0.036 LSB** | 0.030 LSB | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
-| INL at the column, endpoint fit | 1.5 LSB | 1.07 LSB | 0.94 LSB | **1.30 LSB** | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
-| INL, stretch | 1.0 LSB | 1.07 LSB | 0.94 LSB | **1.30 LSB** | stretch, missed at tt and fast_hot |
+| Mean step over 256 counts | 2.8 to 5.0 mV | 3.65 mV | **3.16 mV** | 4.19 mV | met |
+| DNL at the column, 20 ns period | 0.5 LSB | 0.033 LSB | **0.038 LSB** | 0.029 LSB | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
+| INL at the column, endpoint fit | 1.5 LSB | 1.09 LSB | 1.00 LSB | **1.30 LSB** | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
+| INL, stretch | 1.0 LSB | 1.09 LSB | 1.00 LSB | **1.30 LSB** | stretch, missed at tt and fast_hot |
 | Dead time | 15 ns | 11.05 ns | 10.49 ns | **12.27 ns** | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
-| Step change, 20 to 200 ns period | 5% | 0.116% | **0.131%** | 0.078% | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
-| Droop over 20 µs at 105 °C, mid-scale | 2 LSB | 0.048 LSB | 0.038 LSB | **0.076 LSB** | met |
-| Step sigma/mean, 20 fixed mismatch seeds | 3% | 2.09% |  |  | met |
+| Step change, 20 to 200 ns period | 5% | **0.128%** | 0.075% | 0.070% | met at the three corners, missed at 3.0 V and high temperature (datasheet, section 7) |
+| Droop over 20 µs at 105 °C, mid-scale | 2 LSB | 0.049 LSB | 0.037 LSB | **0.077 LSB** | met |
+| Step sigma/mean, 20 fixed mismatch seeds | 3% | 1.69% |  |  | met |
 | Pixel power at 50 Mcps | 150 µW | 220.7 µW |  |  | missed, pending |
 | Start-up armed from both loop states | at least 1 | 1 | 1 | 1 | met |
-| Frame count error, 64 seeded arrivals | 1 count | 0.44 counts |  |  | met |
-| Column gain, last 32 counts | at least 0.7 | 0.816 | **0.808** | 0.822 | met |
+| Frame count error, 64 seeded arrivals | 1 count | 0.45 counts |  |  | met |
+| Column gain, last 32 counts | at least 0.7 | 0.815 | **0.807** | 0.822 | met |
 | Column settling at 1 µs into 2 pF, stretch | 0.5 LSB | 0.002 LSB | 0.0001 LSB | **0.013 LSB** | stretch, met |
-| Model against transistors over 256 counts | 1 LSB | 0.122 LSB | 0.204 LSB | **0.359 LSB** | met |
+| Model against transistors over 256 counts | 1 LSB | 0.105 LSB | 0.163 LSB | **0.331 LSB** | met |
 
 The project's own rows are listed in the following table, from the same run (extracted).
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | Rearm, 110 second-photon points, failures | 0 | 0 | 0 | 0 | met |
-| Rearm, largest partial OUT change | 2% | 0.41% | **0.69%** | 0.56% | met |
-| Step shift, 4 pixels sharing VG and VC | 2% | 0.04% | **0.11%** | 0.03% | met |
-| Step shift, 64 pixels firing at once, worst window | 2% | 7.8% | 7.3% | **8.1%** | missed, pending |
-| Margin of node b inside VSS − 0.2 V to VDD + 0.2 V | at least 0 mV | **29.7 mV** | 33.3 mV | 63.4 mV | met |
+| Rearm, largest partial OUT change | 2% | 0.38% | **0.59%** | 0.56% | met |
+| Step shift, 4 pixels sharing VG and VC | 2% | 0.02% | **0.09%** | 0.05% | met |
+| Step shift, 64 pixels firing at once, worst window | 2% | 7.9% | 7.2% | **8.3%** | missed, pending |
+| Margin of node b inside VSS − 0.2 V to VDD + 0.2 V | at least 0 mV | **29.8 mV** | 33.7 mV | 63.3 mV | met |
 | Window width at WIN's half level | 2 to 5 ns | 3.01 ns | 3.22 ns | **2.88 ns** | met |
-| Step of a second photon, dead time to 20 ns | 2% | 0.52% | 0.62% | **0.67%** | met |
-| First count after power-up and reset | 2% | 1.30% | **1.58%** | 1.20% | met |
+| Step of a second photon, dead time to 20 ns | 2% | 0.54% | 0.69% | **0.70%** | met |
+| First count after power-up and reset | 2% | 1.29% | **1.54%** | 1.26% | met |
 | VG overshoot after an 83 µA step | 20% | 0.0% | 0.0% | 0.0% | met |
 | VC overshoot after an 11.5 µA step | 20% | 0.0% | 0.0% | 0.0% | met |
-| Phase margin of the VG loop (crossover) | at least 45° | 59.5° (8.5 MHz) | **52.5° (9.6 MHz)** | 69.4° (7.0 MHz) | met |
-| Phase margin of the VC loop (crossover) | at least 45° | 68.8° (36 MHz) | **63.0° (43 MHz)** | 75.1° (29 MHz) | met |
-| Model against transistors, photons inside the dead time | 1 LSB | **0.070 LSB** | 0.065 LSB | 0.045 LSB | met |
+| Phase margin of the VG loop (crossover) | at least 45° | 59.7° (8.5 MHz) | **52.7° (9.6 MHz)** | 69.5° (7.0 MHz) | met |
+| Phase margin of the VC loop (crossover) | at least 45° | 70.0° (33 MHz) | **64.8° (38 MHz)** | 75.8° (28 MHz) | met |
+| Model against transistors, photons inside the dead time | 1 LSB | **0.066 LSB** | 0.062 LSB | 0.047 LSB | met |
 
 The peak VGS magnitude of the full-swing devices is reported by the deadtime and linearity benches. It reaches 3.77 V at fast_hot and 3.49 V at tt, above the kit's 3.3 V rating, because the avalanche edge lifts the gate of MN2 above VDD and the 3.6 V corner exceeds the rating by 0.3 V.
 
@@ -92,11 +92,11 @@ The crossings of the specification's ranges were run outside CI by `make crossin
 
 ### Model
 
-`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. OUT droops by droop(OUT) between events. A photon in the hold-off, earlier than `restart` before the anode's 10% point F, is lost and changes nothing; a later one starts a new quench cycle that ends at max(t + dead, t_prev + recover), and takes step(OUT) if it comes `count` or more after F. The command bench `model/model.tcl` builds the step and droop tables and the four times from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept; photon pairs at mid-scale bisected to 0.1 ns for the loss rule), runs the model in Icarus, and compares it with the transistors on a 256-count staircase (row `model`) and on a burst record with photons inside the dead time (own row `model_burst`). In the run above the loss rule came out as restart 0.52 to 0.63 ns before the 10% point, count 0.15 to 0.26 ns after it and recover 25.1 to 29.7 ns over the three corners, and the bench took 2088 to 2148 s while the rest of CI shared the machine. Its agreement is in the tables above.
+`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. OUT droops by droop(OUT) between events. A photon in the hold-off, earlier than `restart` before the anode's 10% point F, is lost and changes nothing; a later one starts a new quench cycle that ends at max(t + dead, t_prev + recover), and takes step(OUT) if it comes `count` or more after F. The command bench `model/model.tcl` builds the step and droop tables and the four times from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept; photon pairs at mid-scale bisected to 0.1 ns for the loss rule), runs the model in Icarus, and compares it with the transistors on a 256-count staircase (row `model`) and on a burst record with photons inside the dead time (own row `model_burst`). In the run above the loss rule came out as restart 0.52 to 0.63 ns before the 10% point, count 0.15 to 0.26 ns after it and recover 25.1 to 29.6 ns over the three corners, and the bench took 2172 to 2254 s while the rest of CI shared the machine. Its agreement is in the tables above.
 
 ### Faults
 
-Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, were caught in the run above: Cp drawn at the wrong size in the pixel's layout script (LVS), the Cp reset switch MNR drawn 0.3/8 µm instead of 1/0.6 µm (period row, 10.3 to 13.9% against 5%), and the replica's VG compensation capacitor drawn at a tenth of its size (VG loop margin, 14.8 to 17.6° against 45°). The weak reset switch also moves the model's step table at mid-scale from 3.589 to 5.287 mV at tt (`signoff sim` of the model bench on a patched copy of commit 423a9f8, 2026-12-24, extracted), while the model still follows the patched pixel within 0.20 LSB.
+Three planted faults, each a patch under `tests/faults/` that signoff applies to a copy, were caught in the run above: Cp drawn at the wrong size in the pixel's layout script (LVS), the Cp reset switch MNR drawn 0.3/8 µm instead of 1/0.6 µm (period row, 9.7 to 14.0% against 5%), and the replica's VG compensation capacitor drawn at a tenth of its size (VG loop margin, 14.9 to 17.9° against 45°). The weak reset switch also moves the model's step table at mid-scale from 3.589 to 5.287 mV at tt (`signoff sim` of the model bench on a patched copy of commit 423a9f8, 2026-12-24, extracted), while the model still follows the patched pixel within 0.20 LSB.
 
 ### Noise and power split
 
@@ -107,33 +107,33 @@ The reset noise of C and Cp is an estimate from .noise and kT/C, because transie
 `signoff/pending` lists every row that is missed and every part of the specification not built yet; CI prints it after the runs. The missed rows of the main configuration are:
 
 - **power**: 220.7 µW at tt against 150 µW (extracted; 101.7 µW on the schematic). The same deck on a copy of the extracted netlist without its wiring capacitors draws 85.2 µW, so about 235 fF of drawn wiring on the nets that switch every count costs 135 µW. The first attempt, a lean timing chain on VBN-starved stages with the pixel redrawn for it, drew 111.4 µW on its extracted tile, but the tile's step spread over the corners (2.63 to 4.23 mV over 32 counts) and its window (5.1 to 6.3 ns) missed rows that this pixel meets, so it is not in this revision (doc/failures.rst, section 7; review findings G1 to G8 in doc/design_review.rst, section 8).
-- **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.3 to 8.1% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
+- **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.2 to 8.3% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
 
 Also pending: the lean timing chain and the own rows at 105 °C and 3.0 V that come with it; the crossings at 3.0 V and high temperature, where the quench and shaper are too slow at every process corner, typical included (dead time 15.5 ns at ff and 105 °C, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the step of 2.91 to 2.92 mV at ff, −40 °C, 3.6 V, inside the specification's 2.8 mV but below the 2.95 mV that the range keeps (doc/crossings.rst); the window latch's state in reset, which the operating point picks and which moves b's margin at that crossing; the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
 
-The settle bench reached its operating point only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
+In the run above the pixel's tile bench reached its operating point only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled; b and the window latch are held only by leakage in an idle pixel, and the latch's state in reset stands in the pending list (`reset_state`).
 
 ### CI time
 
-The CI run above took 4789 s of wall time on 8 cores. bash's time around each `signoff run` gave the CPU time in the following table (user and system time of every simulation that signoff waited for).
+The CI run above took 5314 s of wall time on 8 cores. bash's time around each `signoff run` gave the CPU time in the following table (user and system time of every simulation that signoff waited for).
 
 | Configuration | CPU-minutes | Wall time |
 |---|---|---|
-| moscount (spec and faults) | 542.1 | 4651 s |
-| pixel | 5.1 | 106 s |
-| colload | 0.6 | 13 s |
-| replica | 0.5 | 10 s |
-| whole run | 548.3 | 4789 s |
+| moscount (spec and faults) | 566.5 | 5151 s |
+| pixel | 6.5 | 131 s |
+| colload | 0.4 | 10 s |
+| replica | 0.6 | 15 s |
+| whole run | 574.1 | 5314 s |
 
-`scripts/ci_time.py` sums the run folders by stage from their file times, which counts waiting on a shared machine as well: cells 6.1, spec 512.4 and faults 41.4 CPU-minutes. The benches that did not change took about twice as long as in the CI run at commit 63dfe13 on the machine of that day (275 CPU-minutes in all), and the model bench added its burst record and loss-rule runs. The whole run is over three times the 150 CPU-minutes that let a 2-core machine finish inside 120 minutes, so it stands in the pending list (`ci_cpu_budget`). The model, linearity and rearm benches may take an hour each, because linearity and rearm passed signoff's default 30 minutes in the CI run at commit c886051 on this machine. The five longest single simulations are listed in the following table.
+`scripts/ci_time.py` sums the run folders by stage from their file times, which counts waiting on a shared machine as well: cells 7.3, spec 574.4 and faults 45.7 CPU-minutes. The benches that did not change took about twice as long as in the CI run at commit 63dfe13 on the machine of that day (275 CPU-minutes in all), and the model bench added its burst record and loss-rule runs. The whole run is over three times the 150 CPU-minutes that let a 2-core machine finish inside 120 minutes, so it stands in the pending list (`ci_cpu_budget`). The model, linearity and rearm benches may take an hour each, because linearity and rearm passed signoff's default 30 minutes in the CI run at commit c886051 on this machine. The five longest single simulations are listed in the following table.
 
 | Bench | Corner | Time |
 |---|---|---|
-| model | slow_cold | 2149 s |
-| rearm | slow_cold | 2144 s |
-| model | tt | 2135 s |
-| model | fast_hot | 2088 s |
-| rearm | tt | 1875 s |
+| model | tt | 2254 s |
+| model | slow_cold | 2228 s |
+| linearity | slow_cold | 2187 s |
+| model | fast_hot | 2172 s |
+| linearity | tt | 2168 s |
 
 ## Use
 
