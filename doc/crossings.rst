@@ -178,8 +178,11 @@ stands in the pending list as ``crossing_supply``.
 The margin of b and the first step at ff, −40 °C, 3.6 V follow the state
 in which the window latch starts, which the operating point picks, not
 RST_N: in reset CRST is low and c floats, with WIN at VG in one state and
-at 0 in the other. The tile bench (32 counts) at ff_cold_wcs started in
-the first state with the replica before RS and in the second with RS:
+at 0 in the other. The tile bench (32 counts, extracted pixel, replica
+netlist of commit e399361 or a40e75c, run on 2026-12-24 through a scratch
+configuration outside the repository with the crossing's corner) at
+ff_cold_wcs started in the first state with the replica before RS and in
+the second with RS:
 b sat 0.11 V and 0.18 V above VDD before the first photon, because in the
 second state c charges from 0 to VC through MNR after reset and lifts the
 floating b. The linearity runs were not probed for their state; their
