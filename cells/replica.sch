@@ -15,7 +15,7 @@ T {same current density as MPD, so VG sits at GT} 1460 210 0 0 0.2 0.2 {}
 T {narrow so XG stays low enough to keep MPS saturated; its drain VGD meets the VG line at the column, so the loop can be broken there} 1960 90 0 0 0.2 0.2 {}
 T {zero of the VG loop} 2430 370 0 0 0.2 0.2 {}
 T {CVG1 to CVG7, about 7 pF; Cp on VG and the WIN precharge leave little for it to hold} 5690 340 0 0 0.2 0.2 {}
-T {VC one copy Vgs below VG} 3490 -200 0 0 0.3 0.3 {}
+T {VC one copy Vgs and the drop on RS below VG} 3490 -200 0 0 0.3 0.3 {}
 T {six fingers of 1u/1u like MNT at 6.7 uA each, so Vod is large against the drain shift of MNT} 3660 240 0 0 0.2 0.2 {}
 T {about 800 Ohm, 32 mV of Vod that barely moves with temperature, so Vod spreads less from cold to hot} 3660 310 0 0 0.2 0.2 {}
 T {feeds VC through VCD, backs off as pixels return charge} 4460 90 0 0 0.2 0.2 {}

@@ -1054,6 +1054,8 @@ which CI prints. They are listed in the following table.
      - The lean quench and shaper, and the own rows at 105 °C and 3.0 V that come with them, are not built into this revision.
    * - column_full
      - 7.2 to 8.3% against the project's 2% (section 10), after three recorded attempts.
+   * - drawn_column
+     - No drawn column of 64 abutted pixels is checked by LVS; each cell is checked alone.
    * - column_skew, column_real_pixels
      - A pixel firing late against the other 63, and a column of 64 real pixels with supply line resistance, are not simulated (review findings D2 and D3).
    * - crossings

@@ -109,7 +109,7 @@ The reset noise of C and Cp is an estimate from .noise and kT/C, because transie
 - **power**: 220.7 µW at tt against 150 µW (extracted; 101.7 µW on the schematic). The same deck on a copy of the extracted netlist without its wiring capacitors draws 85.2 µW, so about 235 fF of drawn wiring on the nets that switch every count costs 135 µW. The first attempt, a lean timing chain on VBN-starved stages with the pixel redrawn for it, drew 111.4 µW on its extracted tile, but the tile's step spread over the corners (2.63 to 4.23 mV over 32 counts) and its window (5.1 to 6.3 ns) missed rows that this pixel meets, so it is not in this revision (doc/failures.rst, section 7; review findings G1 to G8 in doc/design_review.rst, section 8).
 - **column_full**: the worst single window of a column whose 64 pixels fire at once is 7.2 to 8.3% off a pixel firing alone (extracted), against 2%. It was 1.6% at tt on the schematic after three recorded attempts; the extracted pixel draws more charge from VG inside the window.
 
-Also pending: the lean timing chain and the own rows at 105 °C and 3.0 V that come with it; the crossings at 3.0 V and high temperature, where the quench and shaper are too slow at every process corner, typical included (dead time 15.5 ns at ff and 105 °C, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the step of 2.91 to 2.92 mV at ff, −40 °C, 3.6 V, inside the specification's 2.8 mV but below the 2.95 mV that the range keeps (doc/crossings.rst); the window latch's state in reset, which the operating point picks and which moves b's margin at that crossing; the stretch INL; two column cases that no bench covers yet; and two findings from the schematic redraw that change no netlist.
+Also pending: the lean timing chain and the own rows at 105 °C and 3.0 V that come with it; the crossings at 3.0 V and high temperature, where the quench and shaper are too slow at every process corner, typical included (dead time 15.5 ns at ff and 105 °C, a 20 ns period missing counts), the step's move of −3.2% from 3.0 to 3.6 V at tt, and the step of 2.91 to 2.92 mV at ff, −40 °C, 3.6 V, inside the specification's 2.8 mV but below the 2.95 mV that the range keeps (doc/crossings.rst); the window latch's state in reset, which the operating point picks and which moves b's margin at that crossing; the stretch INL; two column cases that no bench covers yet; a drawn column of abutted pixels checked by LVS, which is not built; and two findings from the schematic redraw that change no netlist.
 
 In the run above the pixel's tile bench reached its operating point only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled; b and the window latch are held only by leakage in an idle pixel, and the latch's state in reset stands in the pending list (`reset_state`).
 
