@@ -38,15 +38,23 @@ proc mean {values} {
 
 #--- ngspice ----------------------------------------------------------------------
 # A run fails on a non-zero exit or on any line that voids its results.
-proc simulate {name body} {
-    global dir
+# launch starts ngspice on a deck and finish waits for it, so a long run can
+# go on beside the others.
+proc launch {name body} {
+    global dir runs
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
     set handle [open $deck w]
     puts $handle $body
     close $handle
-    set start [clock seconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} result]} {
+    dict set runs $name [list [open [list | ngspice -b $deck > $log 2>@1] w] [clock seconds]]
+}
+
+proc finish {name} {
+    global dir runs
+    set log [file join $dir $name.log]
+    lassign [dict get $runs $name] channel start
+    if {[catch {close $channel} result]} {
         fail "$name: ngspice failed ($result), see $log"
     }
     set handle [open $log]
@@ -61,6 +69,11 @@ proc simulate {name body} {
     }
     note "$name: [expr {[clock seconds] - $start}] s"
     return $text
+}
+
+proc simulate {name body} {
+    launch $name $body
+    return [finish $name]
 }
 
 # Values that the deck printed as 'name = value'
@@ -154,6 +167,93 @@ VSEL      sel_source  0  PULSE(0 {vdd} 2n 1n 1n 10u 20u)
 RSEL      sel_source  SEL    1k"
 }
 
+#--- burst records ------------------------------------------------------------------
+# Photons inside the dead time, on the staircase's drive, in two records run
+# beside the others. The sequences, 100 ns apart: a pair with the second
+# photon in the hold-off, a triple whose third photon lands after the first
+# one's dead time but inside the second one's, and the sequences 0, 11.18,
+# 30.16, 42.09 ns; 0, 30.16, 42.09 ns; and 0, 11.9, 28.42, 40.14 ns, in the
+# first and last of which the last photon's fate depends on the cycles of
+# two photons before it. The
+# random record: 400 seeded arrivals with exponential gaps from 2 ns up and
+# a 20 ns mean, over 256 counts at every corner. OUT is compared 1 ns before
+# each photon that follows a gap of 10 ns or more, when the last window has
+# closed, and 40 ns after the last photon.
+set sequences {{0 5} {0 7 14.5} {0 11.18 30.16 42.09} {0 30.16 42.09} {0 11.9 28.42 40.14}}
+set records [dict create]
+set photon_list {}
+set start $first_ns
+foreach sequence $sequences {
+    foreach at $sequence {
+        lappend photon_list [format %.2f [expr {$start + $at}]]
+    }
+    set start [expr {$start + 100}]
+}
+dict set records sequences $photon_list
+expr {srand(25)}
+set photon_list {}
+set at $first_ns
+for {set n 0} {$n < 400} {incr n} {
+    lappend photon_list [format %.2f $at]
+    set at [expr {$at + 2 + 18 * -log(1 - rand())}]
+}
+dict set records random $photon_list
+
+proc record_samples {photon_list} {
+    set samples {}
+    set last -1e9
+    foreach at $photon_list {
+        if {$at - $last >= 10} {
+            lappend samples [expr {$at - 1}]
+        }
+        set last $at
+    }
+    lappend samples [expr {$last + 40}]
+    return $samples
+}
+
+# Piecewise-linear trigger of 100 ps pulses at the photon times, in ns
+proc trigger {photon_list} {
+    set trigger "VTRIG     TRIG  0  PWL(0 0"
+    foreach at $photon_list {
+        append trigger "\n+   ${at}n 0 [expr {$at + 0.05}]n 1 [expr {$at + 0.25}]n 1 [expr {$at + 0.3}]n 0"
+    }
+    return "$trigger)"
+}
+
+foreach name [dict keys $records] {
+    set photon_list [dict get $records $name]
+    set samples [record_samples $photon_list]
+    set measures {}
+    set k 0
+    foreach at $samples {
+        append measures "let sample = 1e99
+meas tran sample find offset at=${at}n
+let ${name}_$k = base + sample
+print ${name}_$k
+"
+        incr k
+    }
+    set body [rig $name]
+    append body "
+[frame_controls]
+[trigger $photon_list]
+
+.tran 20p [expr {([lindex $samples end] + 1) / 1000.0}]u 0 0.25n
+
+.control
+set num_threads=1
+set numdgt=10
+save v(xdut.out)
+run
+let base = v(xdut.out)\[0\]
+let offset = v(xdut.out) - base
+$measures.endc
+.end
+"
+    launch $name $body
+}
+
 #--- transistor staircase -----------------------------------------------------------
 # The frame drive, photons every 20 ns from 600 ns, each count sampled 1 ns
 # before the next.
@@ -186,68 +286,6 @@ set out_last  [lindex $staircase end]
 set lsb [expr {($out_first - $out_last) / $counts}]
 if {$lsb <= 0} {
     fail "staircase does not fall ($out_first V to $out_last V)"
-}
-
-#--- burst record ---------------------------------------------------------------------
-# Photons inside the dead time, on the staircase's drive: a pair with the
-# second photon in the hold-off, a triple whose third photon lands after the
-# first one's dead time but inside the second one's, and a train of seeded
-# arrivals with exponential gaps from 2 ns up, 15 ns mean. OUT is compared
-# 1 ns before each photon that follows a gap of 10 ns or more, when the last
-# window has closed, and 40 ns after the last photon.
-set burst_photons [list $first_ns [expr {$first_ns + 5}] \
-                        [expr {$first_ns + 40}] [expr {$first_ns + 47}] [expr {$first_ns + 54.5}]]
-expr {srand(19)}
-set at [expr {$first_ns + 100}]
-for {set n 0} {$n < 32} {incr n} {
-    lappend burst_photons [format %.1f $at]
-    set at [expr {$at + 2 - 13 * log(1 - rand())}]
-}
-set burst_samples {}
-set last -1e9
-foreach at $burst_photons {
-    if {$at - $last >= 10} {
-        lappend burst_samples [expr {$at - 1}]
-    }
-    set last $at
-}
-lappend burst_samples [expr {$last + 40}]
-
-set trigger "VTRIG     TRIG  0  PWL(0 0"
-foreach at $burst_photons {
-    append trigger "\n+   ${at}n 0 [expr {$at + 0.05}]n 1 [expr {$at + 0.25}]n 1 [expr {$at + 0.3}]n 0"
-}
-set measures {}
-set k 0
-foreach at $burst_samples {
-    append measures "let sample = 1e99
-meas tran sample find offset at=${at}n
-let burst_$k = base + sample
-print burst_$k
-"
-    incr k
-}
-set body [rig burst]
-append body "
-[frame_controls]
-$trigger)
-
-.tran 20p [expr {([lindex $burst_samples end] + 1) / 1000.0}]u 0 0.25n
-
-.control
-set num_threads=1
-set numdgt=10
-save v(xdut.out)
-run
-let base = v(xdut.out)\[0\]
-let offset = v(xdut.out) - base
-$measures.endc
-.end
-"
-set found [values [simulate burst $body]]
-set burst {}
-for {set k 0} {$k < [llength $burst_samples]} {incr k} {
-    lappend burst [value $found burst_$k burst]
 }
 
 #--- step and dead-time table -------------------------------------------------------
@@ -365,82 +403,126 @@ print rate
 
 set dead_ns [mean $dead_times]
 
-#--- loss rule --------------------------------------------------------------------------
-# Pairs at mid-scale: photon A at 40 ns and photon B DELAY ns later. B
-# started a quench cycle of its own when the anode's last fall below 10% of
-# the excess bias comes over 2 ns later than A's dead time, and B counted
-# when OUT fell by over half the table step after it. Bisection between a
-# delay in A's hold-off (dead - 1.5 ns) and one past A's 10% point
-# (dead + 1 ns) finds, to 0.1 ns, the earliest delay at which B restarts
-# the cycle and the earliest at which it counts; the run at the latter
-# gives the earliest 10% point of a cycle after the one before.
+#--- quench rule ------------------------------------------------------------------------
+# Short runs at mid-scale with photons at 40 ns plus the given offsets. Each
+# gives the anode's falls below 10% of the excess bias, in ns after 40 ns,
+# and OUT's drop over the last photon. A photon counted when OUT fell by over
+# half the table step after it. F_A is the fall of photon A alone.
+# - restart and count: bisection to 0.02 ns on a second photon at F_A + x
+#   finds the earliest x that restarts the quench (the last fall comes over
+#   2 ns after F_A) and the earliest that counts.
+# - rearm(x): the last fall after photon B at F_A + x, less F_A.
+# - chain(x_prev, x): B at F_A + x_prev, photon C at F_B + x; C's cycle
+#   ends (F_C - F_B) - rearm(x) later than after a lone B.
+# - hold(x_run, h): a photon h before the end F_B of a cycle that started
+#   x_run after F_A (B alone, x_run past the rearm table) moves the fall
+#   by this much; the next cycle keeps the timing of the fall without it.
+#   Where h reaches back past the cycle's own avalanche, the photon comes
+#   0.5 ns after it, inside the avalanche, as the grid must be full.
 set pair_index [expr {$levels / 2}]
 lassign [lindex $table $pair_index] pair_level pair_step
 set pair_guess [lindex $guesses $pair_index]
-set pairs [dict create]
+set quench_runs [dict create]
 
-proc pair {delay} {
-    global pair_level pair_step pair_guess pairs dead_ns
-    set delay [format %.3f $delay]
-    if {[dict exists $pairs $delay]} {
-        return [dict get $pairs $delay]
+proc quench {offsets} {
+    global pair_level pair_step pair_guess quench_runs dir
+    set times {}
+    foreach offset $offsets {
+        lappend times [format %.3f [expr {40 + $offset}]]
     }
-    set second [expr {40 + $delay}]
-    set body [rig "pair $delay ns"]
+    if {[dict exists $quench_runs $times]} {
+        return [dict get $quench_runs $times]
+    }
+    set last [lindex $times end]
+    set body [rig "quench $times ns"]
     append body "
 [held_controls]
-VTRIG     TRIG  0  PWL(0 0 40n 0 40.05n 1 40.25n 1 40.3n 0
-+                  ${second}n 0 [expr {$second + 0.05}]n 1 [expr {$second + 0.25}]n 1 [expr {$second + 0.3}]n 0)
+[trigger $times]
 VLEVEL    vex_level   0  {vex}
 
 $pair_guess
 .ic v(xdut.out)=$pair_level
-.tran 20p 80n 0 0.25n
+.tran 20p [expr {$last + 22}]n 0 0.25n
 
 .control
 set num_threads=1
 set numdgt=10
 save v(xdut.out) v(ANODE) v(vex_level)
 run
-let level_low = 0.1 * v(vex_level)\[0\]
 let offset = v(xdut.out) - v(xdut.out)\[0\]
-let fall_first = 1e99
-let fall_last = 1e99
-let out_b = 1e99
+let out_last = 1e99
 let out_end = 1e99
-meas tran fall_first when v(ANODE)=\$&level_low fall=1 from=40n
-meas tran fall_last  when v(ANODE)=\$&level_low fall=last from=40n
-meas tran out_b   find offset at=${second}n
-meas tran out_end find offset at=79.5n
-let first_ns = (fall_first - 40n) * 1e9
-let last_ns = (fall_last - 40n) * 1e9
-let drop_mv = (out_b - out_end) * 1000
-print first_ns
-print last_ns
+meas tran out_last find offset at=${last}n
+meas tran out_end  find offset at=[expr {$last + 21.5}]n
+let drop_mv = (out_last - out_end) * 1000
 print drop_mv
+wrdata [file join $dir quench_[dict size $quench_runs].anode] v(ANODE) v(vex_level)
 .endc
 .end
 "
-    set run "pair_$delay"
+    set run "quench_[dict size $quench_runs]"
     set found [values [simulate $run $body]]
-    set first   [value $found first_ns $run]
-    set last    [value $found last_ns $run]
-    set drop    [value $found drop_mv $run]
-    set result [list [expr {$last > $dead_ns + 2}] [expr {$drop > 500 * $pair_step}] $first $last]
-    note "$run: restarted [lindex $result 0], counted [lindex $result 1], first fall $first ns, last fall $last ns"
-    dict set pairs $delay $result
+    set falls [falls [file join $dir $run.anode] $run]
+    if {![llength $falls]} {
+        fail "$run: the anode never fell below 10%"
+    }
+    set result [list $falls [expr {[value $found drop_mv $run] > 500 * $pair_step}]]
+    note "$run: photons at $times ns, falls $falls ns, counted [lindex $result 1]"
+    dict set quench_runs $times $result
     return $result
 }
 
-# Earliest delay in LOW to HIGH whose pair has property INDEX (0 restarted,
-# 1 counted), to 0.1 ns; LOW must not have it and HIGH must
-proc earliest {index low high} {
-    if {[lindex [pair $low] $index] || ![lindex [pair $high] $index]} {
-        fail "loss rule: property $index is not bracketed by $low and $high ns"
+# Times in ns after 40 ns at which the anode falls below 10% of the excess
+# bias, from the columns 'time anode time vex' that wrdata wrote
+proc falls {file run} {
+    set handle [open $file]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set falls {}
+    set before {}
+    foreach line $lines {
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 1]]} {
+            fail "$run: unreadable line '$line' in $file"
+        }
+        lassign $line time anode - vex
+        set time [expr {$time * 1e9}]
+        set level [expr {0.1 * $vex}]
+        if {[llength $before] && $time > 40} {
+            lassign $before time_before anode_before
+            if {$anode_before >= $level && $anode < $level} {
+                lappend falls [expr {$time_before - 40 + ($time - $time_before)
+                                     * ($anode_before - $level) / ($anode_before - $anode)}]
+            }
+        }
+        set before [list $time $anode]
     }
-    while {$high - $low > 0.1} {
+    return $falls
+}
+
+proc last_fall {offsets} {
+    return [lindex [lindex [quench $offsets] 0] end]
+}
+
+set alone_ns [last_fall {0}]
+
+# Earliest x in LOW to HIGH at which a photon at F_A + x restarts (index 0)
+# or counts (index 1), to 0.02 ns; LOW must not and HIGH must
+proc property {index x} {
+    global alone_ns
+    set offsets [list 0 [expr {$alone_ns + $x}]]
+    if {$index == 0} {
+        return [expr {[last_fall $offsets] > $alone_ns + 2}]
+    }
+    return [lindex [quench $offsets] 1]
+}
+
+proc earliest {index low high} {
+    if {[property $index $low] || ![property $index $high]} {
+        fail "quench rule: property $index is not bracketed by $low and $high ns"
+    }
+    while {$high - $low > 0.02} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[lindex [pair $middle] $index]} {
+        if {[property $index $middle]} {
             set high $middle
         } else {
             set low $middle
@@ -449,26 +531,67 @@ proc earliest {index low high} {
     return $high
 }
 
-set early [expr {$dead_ns - 1.5}]
-set late  [expr {$dead_ns + 1.0}]
-set first_restart [earliest 0 $early $late]
-set first_count   [earliest 1 $early $late]
-if {$first_count < $first_restart} {
-    fail "loss rule: B counts from $first_count ns but restarts the cycle only from $first_restart ns"
+set restart_ns [expr {-[earliest 0 -1.5 0.3]}]
+set count_ns   [earliest 1 -0.3 0.8]
+if {$count_ns < -$restart_ns} {
+    fail "quench rule: a photon counts from $count_ns ns but restarts the quench only from [expr {-$restart_ns}] ns"
 }
-set alone_ns   [lindex [pair $early] 2]
-set restart_ns [expr {$alone_ns - $first_restart}]
-set count_ns   [expr {$first_count - $alone_ns}]
-set recover_ns [lindex [pair $first_count] 3]
+
+set rearm_grid [concat [format %.2f [expr {0.05 - $restart_ns}]] {0.0 0.2 1.0 1.5 2.0 2.3 2.6 3.0 3.3 3.6 4.0 4.3 4.6 5.0 6.0}]
+set chain_prev {0.2 1.0 2.0 2.6 3.0 3.6 4.3}
+set chain_grid {1.0 3.3 4.3}
+set hold_runs  {1.0 3.3}
+set hold_grid  [list [format %.2f [expr {$restart_ns + 0.03}]] [format %.2f [expr {$restart_ns + 0.15}]] \
+                    [format %.2f [expr {max(1.0, $restart_ns + 0.4)}]] 1.5 3.0 6.0 9.0 12.0 14.5]
+
+set rearm [dict create]
+foreach x $rearm_grid {
+    dict set rearm $x [expr {[last_fall [list 0 [expr {$alone_ns + $x}]]] - $alone_ns}]
+}
+set chain {}
+foreach x_prev $chain_prev {
+    set second [expr {$alone_ns + $x_prev}]
+    set end    [expr {$alone_ns + [dict get $rearm $x_prev]}]
+    foreach x $chain_grid {
+        set falls [lindex [quench [list 0 $second [expr {$end + $x}]]] 0]
+        if {[llength $falls] < 2 || abs([lindex $falls end-1] - $end) > 0.05} {
+            fail "quench rule: B at $x_prev ns after F_A ended at [lindex $falls end-1] ns with C behind it, not near $end ns"
+        }
+        lappend chain [list $x_prev $x [expr {[lindex $falls end] - $end - [dict get $rearm $x]}]]
+    }
+}
+set hold {}
+foreach x_run [concat $hold_runs [lindex $rearm_grid end]] {
+    if {$x_run == [lindex $rearm_grid end]} {
+        set offsets {0}
+        set end $alone_ns
+    } else {
+        set offsets [list 0 [expr {$alone_ns + $x_run}]]
+        set end [expr {$alone_ns + [dict get $rearm $x_run]}]
+    }
+    foreach h $hold_grid {
+        set at [expr {max($end - $h, [lindex $offsets end] + 0.5)}]
+        set fall [last_fall [concat $offsets $at]]
+        lappend hold [list $x_run $h [expr {$fall - $end}]]
+    }
+}
 
 set handle [open [file join $dir table.txt] w]
 foreach row [lsort -real -index 0 $rows] {
     puts $handle [format "%.9f %.9f %.6e" {*}$row]
 }
 puts $handle [format "dead_ns %.4f" $dead_ns]
-puts $handle [format "recover_ns %.4f" $recover_ns]
 puts $handle [format "restart_ns %.4f" $restart_ns]
 puts $handle [format "count_ns %.4f" $count_ns]
+foreach x $rearm_grid {
+    puts $handle [format "rearm_ns %.2f %.4f" $x [dict get $rearm $x]]
+}
+foreach row $chain {
+    puts $handle [format "chain_ns %.2f %.2f %.4f" {*}$row]
+}
+foreach row $hold {
+    puts $handle [format "hold_ns %.2f %.2f %.4f" {*}$row]
+}
 close $handle
 
 #--- model runs -----------------------------------------------------------------------
@@ -530,15 +653,40 @@ for {set n 0} {$n <= $counts} {incr n} {
 }
 set modelled  [model_run staircase $photons $samples]
 set error_lsb [compare compare.txt $staircase $modelled]
-set burst_lsb [compare burst.compare.txt $burst [model_run burst $burst_photons $burst_samples]]
+
+# The burst records, whose runs have gone on beside the others; the random
+# record must hold 256 counts on the transistors
+set record_lsb [dict create]
+foreach name [dict keys $records] {
+    set found [values [finish $name]]
+    set photon_list [dict get $records $name]
+    set samples [record_samples $photon_list]
+    set transistor {}
+    for {set k 0} {$k < [llength $samples]} {incr k} {
+        lappend transistor [value $found ${name}_$k $name]
+    }
+    dict set record_lsb $name [compare $name.compare.txt $transistor [model_run $name $photon_list $samples]]
+    if {$name eq "random"} {
+        set random_counts [expr {([lindex $transistor 0] - [lindex $transistor end]) / $lsb}]
+        if {$random_counts < 255.5} {
+            fail "random record: the transistors took [format %.1f $random_counts] counts, under 256"
+        }
+    }
+}
+set burst_lsb [tcl::mathfunc::max {*}[dict values $record_lsb]]
 
 set middle [lindex [lsort -real -index 0 $rows] [expr {$levels / 2}]]
 puts [format "step_mv = %.4f" [expr {$lsb * 1000}]]
 puts [format "table_step_mv = %.4f" [expr {[lindex $middle 1] * 1000}]]
 puts [format "dead_ns = %.3f" $dead_ns]
-puts [format "recover_ns = %.3f" $recover_ns]
 puts [format "restart_ns = %.3f" $restart_ns]
 puts [format "count_ns = %.3f" $count_ns]
+puts [format "rearm_ns = %.3f" [dict get $rearm 0.0]]
+puts [format "chain_max_ns = %.3f" [tcl::mathfunc::max {*}[lmap row $chain {lindex $row 2}]]]
+puts [format "hold_max_ns = %.3f" [tcl::mathfunc::max {*}[lmap row $hold {lindex $row 2}]]]
 puts [format "end_error_lsb = %.4f" [expr {abs([lindex $modelled end] - $out_last) / $lsb}]]
 puts [format "error_lsb = %.4f" $error_lsb]
+puts [format "sequences_error_lsb = %.4f" [dict get $record_lsb sequences]]
+puts [format "random_error_lsb = %.4f" [dict get $record_lsb random]]
+puts [format "random_counts = %.1f" $random_counts]
 puts [format "burst_error_lsb = %.4f" $burst_lsb]

@@ -67,25 +67,36 @@ def test_no_counts_before_exposure(compiled, tmp_path):
     assert out == pytest.approx([3.2], abs=1e-12)
 
 
-#--- dead time and loss rule -------------------------------------------------------
-# model_flat.txt: dead 10 ns, recover 25 ns, restart 0.5 ns, count 0.3 ns,
-# so a photon A at 100 ns ends its hold-off at 109.5 ns and counts a second
-# photon from 110.3 ns. Each case: photons, samples, and the whole steps that
-# OUT has taken from its release level at each sample.
+#--- dead time and quench rule -----------------------------------------------------
+# model_flat.txt: dead 10 ns, restart 0.5 ns, count 0.3 ns; rearm 15 ns for
+# x up to 4 ns, rising to 16 ns at 6 ns; chain 1 ns after a cycle that
+# started at x_prev = 0, falling to 0 at 4 ns; hold 0.4 ns in a cycle that
+# started at x_run = 0 and 0.2 ns in one after an idle quench. A photon A
+# at 100 ns alone ends its cycle at F = 110 ns, so a second photon restarts
+# the quench from 109.5 ns and counts from 110.3 ns. Each case: photons,
+# samples, and the whole steps that OUT has taken from its release level at
+# each sample.
 RULE_CASES = {
-    # B in the hold-off is lost and does not extend the dead time, so C counts
-    "hold_off_photon_lost_without_restart": ([100, 105, 110.5], [99, 108, 120], [0, 1, 2]),
-    # B after the hold-off but before 110.3 ns is lost and starts a cycle of
-    # its own, whose 10% point recover_ns after A (125 ns) makes C lost and
-    # lets D count
-    "photon_before_count_point_restarts": ([100, 109.7, 121, 125.5], [99, 115, 124, 130], [0, 1, 1, 2]),
+    # B in the hold-off starts no cycle and moves F to 110.2 ns, so C counts
+    "hold_off_photon_lost_without_restart": ([100, 105, 110.6], [99, 108, 120], [0, 1, 2]),
+    # the same B moves the count point past C at 110.4 ns
+    "hold_off_photon_moves_the_count_point": ([100, 105, 110.4], [99, 108, 120], [0, 1, 1]),
+    # B before the count point is lost and starts a cycle of its own, which
+    # ends at 125 ns and moves to 125.4 ns with C in its hold-off; D counts
+    "photon_before_count_point_restarts": ([100, 109.7, 121, 126], [99, 115, 124, 130], [0, 1, 1, 2]),
     # B counts from count_ns past the 10% point, not before
     "count_point": ([100, 110.2, 200, 210.4], [99, 150, 250], [0, 1, 3]),
-    # B counts at 110.5 ns, and C at 121 ns is in its hold-off, because a
-    # cycle that follows another ends no earlier than recover_ns after it
-    "recover_after_counted_photon": ([100, 110.5, 121, 125.4], [99, 115, 124, 130], [0, 2, 2, 3]),
+    # B counts at 110.5 ns and its cycle ends rearm(0.5) = 15 ns after A's,
+    # so C at 121 ns is in its hold-off and D at 125.8 ns counts
+    "rearm_after_counted_photon": ([100, 110.5, 121, 125.8], [99, 115, 124, 130], [0, 2, 2, 3]),
+    # C follows B's close cycle, so its cycle ends chain(0.5, 1) = 0.875 ns
+    # later than rearm alone gives, at 140.875 ns, and D at 141 ns is lost
+    "chain_after_close_cycles": ([100, 110.5, 126, 141], [99, 120, 135, 150], [0, 2, 3, 3]),
+    # B 4.5 ns after F ends its cycle at F + rearm(4.5) = 125.25 ns, later
+    # than its own dead time, so C at 125 ns restarts without counting
+    "rearm_past_the_dead_time": ([100, 114.5, 125], [99, 120, 130], [0, 2, 2]),
     # A photon before exposure starts no step but does start a quench cycle
-    "photon_before_exposure_runs_the_quench": ([15, 22, 25.4], [14, 24, 30], [0, 0, 1]),
+    "photon_before_exposure_runs_the_quench": ([15, 22, 25.6], [14, 24, 30], [0, 0, 1]),
 }
 
 
@@ -104,7 +115,7 @@ def test_loss_rule(compiled, tmp_path, name):
 # Each patch is a deliberate test bug: a wrong loss rule applied to a copy of
 # the model, which must fail at least one of the rule cases.
 WRONG_RULES = ["model_every_photon_restarts.patch", "model_lost_photon_no_restart.patch",
-               "model_no_recover.patch"]
+               "model_no_rearm.patch", "model_no_history.patch"]
 
 
 @pytest.mark.parametrize("patch", WRONG_RULES)
@@ -127,7 +138,8 @@ def test_wrong_rule_fails_a_rule_case(tmp_path, patch):
 
 #--- bad tables ------------------------------------------------------------------
 
-@pytest.mark.parametrize("table", ["model_garbled.txt", "model_no_dead.txt", "model_no_rule.txt"])
+@pytest.mark.parametrize("table", ["model_garbled.txt", "model_no_dead.txt", "model_no_rule.txt",
+                                   "model_broken_grid.txt"])
 def test_bad_table_fails(compiled, tmp_path, table):
     with pytest.raises(RuntimeError):
         run(compiled, tmp_path, table, [100], [120])
