@@ -264,8 +264,10 @@ which ends the dead time.
 The dead time runs from the photon edge to the anode falling below 10% of
 the excess bias. It is 10.5 to 12.3 ns over the three corners (section 5).
 A photon that arrives inside the dead time is lost. A photon that lands in
-the hold-off starts no avalanche and is lost without extending the dead
-time. A photon that lands in the recharge pulse is lost. Once the anode has
+the hold-off is lost and starts no new cycle; the anode has sagged below
+the SPAD's arming level by then, so it does start an avalanche that lifts
+the anode again and ends the dead time up to about 0.2 ns later (section
+6). A photon that lands in the recharge pulse is lost. Once the anode has
 come within a fraction of a nanosecond of its 10% point, such a photon
 starts an avalanche and a new quench cycle, so it does extend the dead
 time; section 6 gives the times that the model bench measures. A window
@@ -282,7 +284,7 @@ recharge pulse in 0.1 ns steps and holds this to the project's rows
 
 Every figure of sections 5, 6, 8, 10 and 12, and the power row of section 9,
 comes from one run: ``.ci/run`` on a clean clone of main on 2026-12-25 at
-commit 8ad9863, which ran ``signoff run`` on every configuration in
+commit 4dff841, which ran ``signoff run`` on every configuration in
 ``signoff/`` with the pixel, column load and replica extracted by Magic
 (capacitance only). Every figure there is therefore from the extracted
 layout, except the model rows, which compare the model with the extracted
@@ -524,7 +526,7 @@ The mean step against the supply at tt is shown below. The 3.3 V points are
 the period bench of the same run. The 3.0 V and 3.6 V points are the period
 bench at the crossings tt_3v0 and tt_3v6, run by ``make plots``
 (``signoff sim crossings/crossings.toml period``) on 2026-12-25 at commit
-8ad9863 (extracted).
+4dff841 (extracted).
 
 .. image:: supply.png
 
@@ -538,21 +540,37 @@ follows these equations.
 * When RST_N rises, OUT takes the level that the transistors leave at the
   release of reset, because MPRST's turn-off charge is not modelled.
 * Between events OUT droops as dOUT/dt = droop(OUT).
-* Each quench cycle ends at the anode's 10% point F. A photon earlier than
-  F − restart, in the hold-off, starts no avalanche and changes nothing.
-* A later photon starts an avalanche and a new cycle, whose end is
-  F = max(t + dead, t_prev + recover), with t_prev the avalanche before.
+* Each quench cycle ends at the anode's 10% point F. F_line is the same
+  end without the small delay that a photon in the hold-off adds; the
+  quench's delay line keeps F_line's timing.
+* A photon at t earlier than F − restart, in the hold-off, starts no new
+  cycle. The anode sags in the hold-off below the level at which the SPAD
+  is armed again, so the photon starts an avalanche that lifts the anode,
+  and F becomes F_line + hold(x_run, F_line − t), where x_run says how the
+  running cycle started (below).
+* A later photon starts an avalanche and a new cycle. With x = t − F_line
+  of the cycle before, the new cycle ends at
+
+  F_line' = max(F_line + rearm(x) + chain(x_run, x), t + dead)
+
+  while x lies inside rearm's table, and at t + dead past it, where the
+  quench was idle. x becomes the new cycle's x_run. rearm gives the end
+  of a cycle that follows one lone cycle, because the delay line starts
+  again only when it has reset from the cycle before; chain adds what a
+  cycle that itself followed closely leaves, and is zero past its grid.
   The quench runs whatever RST_N and EXP do.
 * The avalanche takes one step, OUT becomes OUT − step(OUT), if RST_N and
   EXP are high and it comes at F + count or later, with F the end of the
   cycle before it. An earlier avalanche is lost, and its cycle still runs.
 
-step(OUT) and droop(OUT) are tables over OUT, read between their points by
-straight lines. The four times dead, recover, restart and count are single
-figures. All of them come from the model bench (``model/model.tcl``, a Tcl command bench of
-``signoff/moscount.toml``), which simulates the same extracted pixel,
-replica and column load as the comparison, at the same corner, and builds
-the tables in these runs.
+step(OUT) and droop(OUT) are tables over OUT, rearm a table over x, and
+chain and hold grids over two starts, all read between their points by
+straight lines and held at their edges, except that chain is zero past
+its grid. dead, restart and count are single
+figures. All of them come from the model bench (``model/model.tcl``, a Tcl
+command bench of ``signoff/moscount.toml``), which simulates the same
+extracted pixel, replica and column load as the comparison, at the same
+corner, and builds the tables in these runs.
 
 * Steps: nine short runs start with OUT set by .ic at nine levels spread
   over the range that the comparison covers, fire four windows through the
@@ -568,26 +586,39 @@ the tables in these runs.
   take the slope over the last 3 µs.
 * Dead time: the mean over the kept windows of the time from the photon
   edge to the anode falling below 10% of the excess bias.
-* Loss rule: pairs of photons at mid-scale, the second one a delay after
-  the first. The second photon restarted the quench when the anode's last
-  fall below 10% comes over 2 ns after the first photon's dead time, and
-  counted when OUT fell by over half a step. Bisection to 0.1 ns between a
-  delay of dead − 1.5 ns and one of dead + 1 ns finds the earliest delay
-  that restarts and the earliest that counts; restart and count are their
-  distances from the first photon's 10% point, and recover is the 10% point
-  of the earliest counted second photon.
+* Quench rule: short runs at mid-scale, with photon A alone ending at F_A.
+  Bisection to 0.02 ns on a second photon at F_A + x finds the earliest x
+  that restarts the quench (the anode's last fall comes over 2 ns after
+  F_A) and the earliest that counts (OUT falls by over half a step);
+  restart and count are their distances from F_A. rearm(x) is the last
+  fall after a photon B at F_A + x, less F_A, at 16 points from just
+  after the restart edge to 6 ns. chain(x_prev, x) puts B at F_A + x_prev
+  and a photon C x after B's end, on a grid of 7 by 3 starts, and keeps
+  how much later C's cycle ends than rearm(x) gives. hold(x_run, h) puts
+  a photon h before the end of a cycle that started x_run after F_A
+  (1.0 ns, 3.3 ns, or A alone), at 9 values of h from just outside the
+  restart edge to 14.5 ns, and keeps how much later the anode falls;
+  where h reaches back past the cycle's own avalanche, the photon comes
+  0.5 ns after that avalanche instead.
 
-The bench then runs the model in Icarus on two photon records and compares
-its OUT with the transistors' on the same drive. The staircase is 256
-counts at a 20 ns period, sampled 1 ns before each photon (row ``model``).
-The burst record puts photons inside the dead time: a pair with the second
-photon 5 ns after the first, a triple with photons 7 and 14.5 ns after the
-first, and 32 seeded arrivals with exponential gaps from 2 ns up and a
-15 ns mean. It is sampled 1 ns before each photon that follows a gap of
-10 ns or more and 40 ns after the last (own row ``model_burst``). The LSB
-is the staircase's mean step. The bench exits non-zero when a simulation
-fails, a measure fails, a window takes no step, the loss rule's delays are
-not bracketed or a table is incomplete.
+The bench then runs the model in Icarus on three photon records and
+compares its OUT with the transistors' on the same drive. The staircase is
+256 counts at a 20 ns period, sampled 1 ns before each photon (row
+``model``). Two burst records put photons inside the dead time, and the
+larger error of the two is the own row ``model_burst``. The sequences
+record holds, 100 ns apart, a pair with the second photon 5 ns after the
+first, a triple with photons 7 and 14.5 ns after the first, and the
+sequences 0, 11.18, 30.16, 42.09 ns; 0, 30.16, 42.09 ns; and 0, 11.9,
+28.42, 40.14 ns, in the first and last of which the last photon's fate
+depends on the cycles of two photons before it. The random record holds
+400 arrivals with exponential gaps from 2 ns up and a 20 ns mean, from a
+fixed seed, and the bench fails if the transistors took fewer than 256
+counts in it. Both are sampled 1 ns before each photon that follows a gap
+of 10 ns or more and 40 ns after the last, and run beside the staircase.
+The LSB is the staircase's mean step. The bench exits non-zero when a
+simulation fails, a measure fails, a window takes no step, the quench
+rule's edges are not bracketed, a triple's second cycle ends away from its
+pair's, or a table is incomplete.
 
 The model's agreement and its tables are listed in the following table
 (model against the extracted transistors, same run as section 5). The
@@ -609,10 +640,22 @@ table's ranges are read from the bench's table file.
      - 0.088 LSB
      - 0.159 LSB
      - 0.331 LSB
-   * - Largest error on the burst record (row ``model_burst``)
-     - **0.066 LSB**
-     - **0.062 LSB**
-     - **0.047 LSB**
+   * - Largest error on the burst records (row ``model_burst``)
+     - **0.083 LSB**
+     - **0.244 LSB**
+     - **0.860 LSB**
+   * - Sequences record
+     - 0.060 LSB
+     - 0.081 LSB
+     - 0.030 LSB
+   * - Random record
+     - 0.083 LSB
+     - 0.244 LSB
+     - 0.860 LSB
+   * - Counts that the transistors took in the random record
+     - 268.8
+     - 272.7
+     - 259.7
    * - LSB, the staircase's mean step
      - 3.650 mV
      - 3.164 mV
@@ -634,31 +677,43 @@ table's ranges are read from the bench's table file.
      - 10.51 ns
      - 12.29 ns
    * - restart, before the 10% point
-     - 0.62 ns
-     - 0.52 ns
-     - 0.63 ns
+     - 0.57 ns
+     - 0.56 ns
+     - 0.60 ns
    * - count, after the 10% point
-     - 0.16 ns
-     - 0.26 ns
-     - 0.15 ns
-   * - recover, avalanche to the next cycle's 10% point
-     - 26.53 ns
-     - 25.07 ns
-     - 29.65 ns
-   * - Bench time (staircase alone)
-     - 2254 s (1767 s)
-     - 2228 s (1760 s)
-     - 2172 s (1722 s)
+     - 0.22 ns
+     - 0.25 ns
+     - 0.20 ns
+   * - rearm over its table, from the restart edge to 4 ns
+     - 15.27 to 15.47 ns
+     - 14.35 to 14.56 ns
+     - 17.10 to 17.36 ns
+   * - chain, largest
+     - 0.12 ns
+     - 0.14 ns
+     - 0.14 ns
+   * - hold, largest
+     - 0.20 ns
+     - 0.17 ns
+     - 0.24 ns
+   * - Bench time
+     - 1587 s
+     - 1629 s
+     - 1522 s
 
-So a second photon counts from 11.24 ns after the first at tt, 10.77 ns at
-slow_cold and 12.44 ns at fast_hot; one from 0.52 to 0.63 ns before the 10%
-point to 0.15 to 0.26 ns after it is lost but restarts the quench;
-and a cycle that follows another closely ends 25.1 to 29.6 ns after the
-avalanche before it. The bench times were taken while every other bench of
-the CI run shared the machine.
+So a second photon counts from 11.29 ns after the first at tt, 10.76 ns at
+slow_cold and 12.49 ns at fast_hot; one from 0.56 to 0.60 ns before the 10%
+point to 0.20 to 0.25 ns after it is lost but restarts the quench; and a
+cycle that follows a restarted or closely counted one ends 14.3 to 17.4 ns
+after the cycle before it ended. At fast_hot one photon of the random
+record, 0.21 ns after the pixel's 10% point, is counted by the model and
+lost by the pixel, so the model leads by one count from there; the error
+of 0.860 LSB is that count less the analog error of the opposite sign.
+The bench times were taken while every other bench of the CI run
+shared the machine; the records run beside the staircase.
 
-The error keeps one sign at each corner and grows over most of the record
-(at tt it peaks at 0.105 LSB between counts 160 and 192 and ends at
+On the staircase the error keeps one sign at each corner and grows over
+most of the record (at tt it peaks at 0.105 LSB between counts 160 and 192 and ends at
 0.088 LSB), as a small systematic difference between the table's steps and
 those of the running count would. The droop table includes the 1 TΩ that every run
 puts from each node to ground for the operating point.
@@ -667,6 +722,12 @@ The model's error against the transistors over the 256 counts at the three
 corners is shown below (same run).
 
 .. image:: model.png
+
+The model's error against the transistors on the random record at the
+three corners is shown below (same run). The step at fast_hot near 8.4 µs
+is the photon that the model counts and the pixel loses.
+
+.. image:: model_random.png
 
 A table built from a patched copy absorbs a slip in the counter itself,
 because the tables are always built from the netlist that they are compared
@@ -1017,24 +1078,25 @@ flags, which the replica's own configuration would catch too.
 
 The measurement code has its own tests (``make test``): the DNL and INL code
 against known staircases, a reversed step in both orders, and a truncated
-and a garbled file, and the model against flat and sloped tables, five
-cases of the loss rule and three broken tables. Three wrong loss rules, each
-a deliberate test bug patched into a copy of the model (every photon
-restarts a fixed dead time, a lost photon starts no cycle, no recovery
-time), must each fail at least one of the five cases.
+and a garbled file, and the model against flat and sloped tables, eight
+cases of the quench rule and four broken tables. Four wrong rules, each a
+deliberate test bug patched into a copy of the model (every photon restarts
+a fixed dead time, a lost photon starts no cycle, every cycle ends its dead
+time after its avalanche, and a cycle's end without the chain and hold
+terms), must each fail at least one of the eight cases; the last fails the
+two cases that hang on the quench's history.
 
 The leaf schematics were redrawn as circuits for this release. Each redrawn
 netlist was compared with the one before, comment lines dropped and lines
 sorted, and all six leaves and the pixel were identical device for device.
 
-The CI run of section 5 took 5314 s of wall time on 8 cores, with the
-sign-off spec stage at 4469 s and the faults at 681 s. Its simulations took
-about 574 CPU-minutes by bash's time around each ``signoff run``. The
-longest were the model bench at tt (2254 s) and at slow_cold (2228 s) and
-linearity at slow_cold (2187 s). The benches that did not
-change took about half as long in the CI run at commit 63dfe13, on the
-machine of that day (275 CPU-minutes in all), so the machine sets much of
-these figures.
+The CI run of section 5 took 2719 s of wall time on 8 cores, with the
+sign-off spec stage at 2357 s and the faults at 284 s. Its simulations took
+about 289 CPU-minutes by bash's time around the whole run. The longest were
+the model bench at slow_cold (1629 s), tt (1587 s) and fast_hot (1522 s).
+The benches that did not change took about a third of their time in the CI
+run at commit 8ad9863 (linearity 670 to 725 s against 2168 to 2187 s), so
+the machine sets much of these figures.
 
 15 Open items
 -------------
@@ -1065,4 +1127,4 @@ which CI prints. They are listed in the following table.
    * - quench_pmos_terminals, kit_symbol_values
      - Found while the schematics were redrawn: the quench names the VDD side of its pmos devices as drain, and the kit's MIM and rppd symbols show unevaluated value text. Neither changes a netlist.
    * - ci_cpu_budget
-     - The whole CI run took about 574 CPU-minutes on the machine of section 14 (275 on the machine of the run at commit 63dfe13), against the 150 that let a 2-core machine finish inside 120 minutes.
+     - The whole CI run took about 289 CPU-minutes on the machine of section 14 (574 on the machine of the run at commit 8ad9863), against the 150 that let a 2-core machine finish inside 120 minutes.

@@ -315,15 +315,20 @@ The review of revision 3 is covered as listed in the following table.
        (CI run of 2026-12-23 at commit 3b4552b, extracted), and the locked step row on the extracted
        pixel; crossings run
    * - V6
-     - The model's loss rule comes from pair runs of the extracted pixel:
-       hold-off photons change nothing; later lost ones restart the
-       quench; closely following cycles end late.
+     - The model's loss rule came from pair runs of the extracted pixel,
+       one predecessor deep; V8 replaces it.
      - model bench, own row ``model_burst`` (photons inside the dead time)
    * - V7
      - The replica's VC copy gains a series rppd of about 800 Ω and a
        sixth finger, so Vod spreads less from cold to hot.
      - linearity at the crossing ff, −40 °C, 3.6 V with wcs passives
        (crossings record, section 2)
+   * - V8
+     - The model's cycle end comes from rearm, chain and hold tables of
+       pair and triple runs: cycles after close avalanches, or with a
+       hold-off photon, end late.
+     - model bench, own row ``model_burst`` (sequences, 400 random
+       arrivals)
 
 6 Review of the column-drive change
 -----------------------------------

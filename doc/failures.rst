@@ -400,6 +400,49 @@ committed.
        then met the burst record within 0.05 to 0.07 LSB at the three
        corners. The model bench gets 60 minutes.
 
+The failure met when the model met random arrivals is listed in the
+following table. The transistor records were run on 2026-12-25 from decks
+equal in circuit and drive to the model bench's record decks of commit
+4dff841, on the netlists of commit a8d3f1c (extracted; the circuit is the
+same in both), and the model
+of commit a8d3f1c ran on them with the tables that its own bench built at
+each corner. The quench's inner nodes were probed in short runs of the
+same decks at tt. The figures after the fix come from ``signoff sim
+signoff/moscount.toml model`` at the three corners on 2026-12-25 at commit
+4dff841 (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On the issue's sequences the model counted a photon that the pixel
+       lost, and with 400 seeded arrivals at a 20 ns mean gap it left the
+       pixel by 2.08 LSB at tt (sequences), 1.08 LSB at tt and 1.84 LSB
+       at fast_hot (random record), against 1 LSB. The burst record of
+       32 arrivals had passed.
+     - The quench's end depends on more than the avalanche before it. A
+       cycle that restarted in the recharge pulse puts its 10% point
+       about 0.1 ns earlier against the delay line's timing, so the cycle
+       after it ends up to 0.14 ns later than after a lone cycle. In the
+       hold-off the anode sags below the SPAD's arming level (2.78 V to
+       2.50 V over 10 ns at tt), so a photon there starts an avalanche
+       that lifts the anode again and delays the 10% point by up to
+       0.24 ns; the next cycle keeps the delay line's timing. The four
+       single times had no term for either, and bisection to 0.1 ns put
+       count at 0.16 ns at tt, where the edge is at 0.21 ns.
+     - The model carries the delay line's end F_line beside F and takes
+       three tables from pair and triple runs of the same extracted pixel:
+       rearm(x), chain(x_prev, x) and hold(x_run, h); restart and count
+       are bisected to 0.02 ns. A first cut of the grids, with rearm from
+       x = 0.2 ns and hold up to 9 ns, still missed by 1.08 LSB at tt and
+       1.11 LSB at fast_hot; the grids now start just after the restart
+       edge and reach 14.5 ns. The bench then met model_burst at 0.083,
+       0.244 and 0.860 LSB over the three corners. At fast_hot one photon,
+       0.21 ns after the pixel's 10% point against a count edge of
+       0.198 ns, is still counted by the model and lost by the pixel.
 
 9 Step at the cold fast crossing
 --------------------------------

@@ -124,28 +124,53 @@ def supply(spec, low, high, output):
 
 
 #--- model against transistors ---------------------------------------------------------
+def compared(path):
+    """The sample numbers and errors (LSB) of a model bench's comparison file."""
+    samples, errors = [], []
+    with open(path) as handle:
+        if handle.readline().split() != ["sample", "transistor_volts", "model_volts", "error_lsb"]:
+            raise RunError(f"{path}: no header")
+        for line in handle:
+            fields = line.split()
+            samples.append(int(fields[0]))
+            errors.append(float(fields[3]))
+    return samples, errors
+
+
+def model_axes(fig, axes, xlabel, output, name):
+    axes.axhline(1, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(-1, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("model − transistors (LSB)")
+    axes.legend()
+    save(fig, output, name)
+
+
 def model(spec, output):
     fig, axes = figure()
     for corner in CORNERS:
         path = os.path.join(run_folder(spec, "model", corner), "compare.txt")
-        counts, errors = [], []
-        with open(path) as handle:
-            # The staircase's sample n is taken after n counts
-            if handle.readline().split() != ["sample", "transistor_volts", "model_volts", "error_lsb"]:
-                raise RunError(f"{path}: no header")
-            for line in handle:
-                fields = line.split()
-                counts.append(int(fields[0]))
-                errors.append(float(fields[3]))
+        # The staircase's sample n is taken after n counts
+        counts, errors = compared(path)
         if len(counts) != 257:
             raise RunError(f"{path}: {len(counts)} counts")
         axes.plot(counts, errors, color=COLOURS[corner], label=corner)
-    axes.axhline(1, color="grey", linestyle="--", linewidth=0.8)
-    axes.axhline(-1, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("count")
-    axes.set_ylabel("model − transistors (LSB)")
-    axes.legend()
-    save(fig, output, "model.png")
+    model_axes(fig, axes, "count", output, "model.png")
+
+
+# The random record's errors against the time of each sample
+def model_random(spec, output):
+    fig, axes = figure()
+    for corner in CORNERS:
+        folder = run_folder(spec, "model", corner)
+        path = os.path.join(folder, "random.compare.txt")
+        with open(os.path.join(folder, "random.samples.txt")) as handle:
+            times = [float(line) / 1000 for line in handle if line.strip()]
+        _, errors = compared(path)
+        if len(errors) != len(times) or len(errors) < 2:
+            raise RunError(f"{path}: {len(errors)} samples against {len(times)} sample times")
+        axes.plot(times, errors, color=COLOURS[corner], label=corner)
+    model_axes(fig, axes, "time (µs), 400 random arrivals from 0.6 µs", output, "model_random.png")
 
 
 def main(argv):
@@ -159,6 +184,7 @@ def main(argv):
         period(spec, output)
         supply(spec, low, high, output)
         model(spec, output)
+        model_random(spec, output)
     except (OSError, RunError, linearity.SampleError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

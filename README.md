@@ -2,7 +2,7 @@
 
 moscount is a SPAD pixel front end for photon-counting and flash-LiDAR sensors in IHP SG13G2. Each pixel quenches and re-arms its SPAD, turns every avalanche into a fixed transfer window and counts up to 256 avalanches as charge on a MIM capacitor C of 0.85 pF (the plan's 1 pF, trimmed on the extracted step). The count is read through a source follower and a row-select switch onto a column with a 10 µA load. One replica per column holds VC one copy of the transfer device's gate-source voltage and a fixed resistor drop below VG, so the overdrive, and with it the step, follows neither supply nor threshold, and the resistor's share, which barely moves with temperature, narrows the step's spread from cold to hot. Two local loops in the replica keep VG and VC stiff. The replica also makes VBN, the gate voltage of a 4 µA copy, on a column track of its own, for the current-starved timing stages of the next pixel revision; the pixel of this revision does not use it yet. The metering capacitor Cp returns to VG, and the window line WIN is lifted from VDD before its last part is taken from VG, so a column whose pixels fire together draws little charge from VG. Every device is sg13_hv MOS, rppd or cap_cmim, at 3.0 to 3.6 V, from −40 to 105 °C.
 
-The pixel, the column load and the replica are drawn in Magic, and every row of the specification is judged on their extracted netlists. A real-number SystemVerilog model of the counter follows the extracted transistors within 0.36 LSB over 256 counts, and within 0.07 LSB on photons inside the dead time, at every corner (CI run named under Results). The datasheet is `doc/datasheet.rst`.
+The pixel, the column load and the replica are drawn in Magic, and every row of the specification is judged on their extracted netlists. A real-number SystemVerilog model of the counter follows the extracted transistors within 0.331 LSB over 256 counts, and within 0.860 LSB on photons inside the dead time, among them 400 random arrivals over 256 counts, at every corner (CI run named under Results). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -47,7 +47,7 @@ Each drawn cell also has a configuration of its own (kind analog, with the locke
 
 ## Results
 
-Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-25 at commit 8ad9863, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the two model rows compare the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
+Every figure below comes from one run, unless another is named: `.ci/run` on a clean clone of main on 2026-12-25 at commit 4dff841, which ran `signoff run` on every configuration in `signoff/` with the drawn pixel, column load and replica extracted by Magic (C only). Every figure is therefore from the extracted layout; the two model rows compare the model with the extracted transistors. The verdict of the main configuration was SIGNOFF OPEN, because the rows listed as open below are missed. The datasheet gives the same figures with their curves.
 
 The specification's rows are listed in the following table (extracted, worst of the three corners in bold where a row is judged at all three).
 
@@ -84,7 +84,7 @@ The project's own rows are listed in the following table, from the same run (ext
 | VC overshoot after an 11.5 µA step | 20% | 0.0% | 0.0% | 0.0% | met |
 | Phase margin of the VG loop (crossover) | at least 45° | 59.7° (8.5 MHz) | **52.7° (9.6 MHz)** | 69.5° (7.0 MHz) | met |
 | Phase margin of the VC loop (crossover) | at least 45° | 70.0° (33 MHz) | **64.8° (38 MHz)** | 75.8° (28 MHz) | met |
-| Model against transistors, photons inside the dead time | 1 LSB | **0.066 LSB** | 0.062 LSB | 0.047 LSB | met |
+| Model against transistors, photons inside the dead time, with 400 random arrivals | 1 LSB | 0.083 LSB | 0.244 LSB | **0.860 LSB** | met |
 
 The peak VGS magnitude of the full-swing devices is reported by the deadtime and linearity benches. It reaches 3.77 V at fast_hot and 3.49 V at tt, above the kit's 3.3 V rating, because the avalanche edge lifts the gate of MN2 above VDD and the 3.6 V corner exceeds the rating by 0.3 V.
 
@@ -92,7 +92,7 @@ The crossings of the specification's ranges were run outside CI by `make crossin
 
 ### Model
 
-`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT. OUT droops by droop(OUT) between events. A photon in the hold-off, earlier than `restart` before the anode's 10% point F, is lost and changes nothing; a later one starts a new quench cycle that ends at max(t + dead, t_prev + recover), and takes step(OUT) if it comes `count` or more after F. The command bench `model/model.tcl` builds the step and droop tables and the four times from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept; photon pairs at mid-scale bisected to 0.1 ns for the loss rule), runs the model in Icarus, and compares it with the transistors on a 256-count staircase (row `model`) and on a burst record with photons inside the dead time (own row `model_burst`). In the run above the loss rule came out as restart 0.52 to 0.63 ns before the 10% point, count 0.15 to 0.26 ns after it and recover 25.1 to 29.6 ns over the three corners, and the bench took 2172 to 2254 s while the rest of CI shared the machine. Its agreement is in the tables above.
+`model/counter.sv` is a real-number SystemVerilog model of the counter. Its state is OUT, with the end F of the running quench cycle (the anode's 10% point) and F_line, the same end without the delay that a photon in the hold-off adds. OUT droops by droop(OUT) between events. A photon at t earlier than `restart` before F, in the hold-off, starts no new cycle, but its avalanche lifts the sagging anode, so F becomes F_line + hold(x_run, F_line − t). A later photon starts a new cycle that ends at max(F_line + rearm(x) + chain(x_run, x), t + dead), with x = t − F_line of the cycle before and x_run the x at which that cycle started, and at t + dead once x passes rearm's table; it takes step(OUT) if it comes `count` or more after F. The command bench `model/model.tcl` builds the step and droop tables from short runs of the same extracted pixel, replica and column load at the same corner (OUT set by `.ic` at nine levels, four windows at 20 ns, the last three kept), and the quench rule from 78 to 80 single, pair and triple runs at mid-scale (restart and count bisected to 0.02 ns, rearm at 16 points, chain on 7 by 3 starts, hold on 3 by 9 points). It runs the model in Icarus and compares it with the transistors on a 256-count staircase (row `model`) and on two burst records (own row `model_burst`): the sequences record (a pair, a triple and three sequences whose last photon hangs on the cycles before it) and the random record (400 arrivals from a fixed seed, gaps from 2 ns up with a 20 ns mean, 259.7 to 272.7 counts on the transistors). The random record runs beside the staircase. In the run above restart came out as 0.56 to 0.60 ns before F, count 0.20 to 0.25 ns after it, and rearm 14.3 to 17.4 ns over the three corners; the bench took 1522 to 1629 s while the rest of CI shared the machine. At fast_hot one photon of the random record, 0.21 ns after the pixel's 10% point, is counted by the model and lost by the pixel, so the model leads by one count from there, and the analog error of the opposite sign keeps its largest error under 1 LSB. Its agreement is in the tables above and in the datasheet, section 6.
 
 ### Faults
 
@@ -115,25 +115,25 @@ In the run above the pixel's tile bench reached its operating point only through
 
 ### CI time
 
-The CI run above took 5314 s of wall time on 8 cores. bash's time around each `signoff run` gave the CPU time in the following table (user and system time of every simulation that signoff waited for).
+The CI run above took 2719 s of wall time on 8 cores. bash's time around each `signoff run` gave the CPU time in the following table (user and system time of every simulation that signoff waited for).
 
 | Configuration | CPU-minutes | Wall time |
 |---|---|---|
-| moscount (spec and faults) | 566.5 | 5151 s |
-| pixel | 6.5 | 131 s |
-| colload | 0.4 | 10 s |
-| replica | 0.6 | 15 s |
-| whole run | 574.1 | 5314 s |
+| moscount (spec and faults) | 284.9 | 2642 s |
+| pixel | 2.9 | 61 s |
+| colload | 0.2 | 6 s |
+| replica | 0.3 | 6 s |
+| whole run | 288.5 | 2719 s |
 
-`scripts/ci_time.py` sums the run folders by stage from their file times, which counts waiting on a shared machine as well: cells 7.3, spec 574.4 and faults 45.7 CPU-minutes. The benches that did not change took about twice as long as in the CI run at commit 63dfe13 on the machine of that day (275 CPU-minutes in all), and the model bench added its burst record and loss-rule runs. The whole run is over three times the 150 CPU-minutes that let a 2-core machine finish inside 120 minutes, so it stands in the pending list (`ci_cpu_budget`). The model, linearity and rearm benches may take an hour each, because linearity and rearm passed signoff's default 30 minutes in the CI run at commit c886051 on this machine. The five longest single simulations are listed in the following table.
+`scripts/ci_time.py` sums the run folders by stage from their file times, which counts waiting on a shared machine as well: cells 3.4, spec 269.8 and faults 19.1 CPU-minutes. The benches that did not change took about a third of their time in the CI run at commit 8ad9863 (linearity 670 to 725 s against 2168 to 2187 s), so the machine sets much of these figures; the model bench grew by its random record and quench-rule runs. The whole run is nearly twice the 150 CPU-minutes that let a 2-core machine finish inside 120 minutes, so it stands in the pending list (`ci_cpu_budget`). The model, linearity and rearm benches may take an hour each, because linearity and rearm passed signoff's default 30 minutes in the CI run at commit c886051 on this machine. The five longest single simulations are listed in the following table.
 
 | Bench | Corner | Time |
 |---|---|---|
-| model | tt | 2254 s |
-| model | slow_cold | 2228 s |
-| linearity | slow_cold | 2187 s |
-| model | fast_hot | 2172 s |
-| linearity | tt | 2168 s |
+| model | slow_cold | 1629 s |
+| model | tt | 1587 s |
+| model | fast_hot | 1522 s |
+| rearm | slow_cold | 1122 s |
+| rearm | tt | 1120 s |
 
 ## Use
 
