@@ -415,10 +415,11 @@ set dead_ns [mean $dead_times]
 # - chain(x_prev, x): B at F_A + x_prev, photon C at F_B + x; C's cycle
 #   ends (F_C - F_B) - rearm(x) later than after a lone B.
 # - hold(x_run, h): a photon h before the end F_B of a cycle that started
-#   x_run after F_A (B alone, x_run past the rearm table) moves the fall
-#   by this much; the next cycle keeps the timing of the fall without it.
-#   Where h reaches back past the cycle's own avalanche, the photon comes
-#   0.5 ns after it, inside the avalanche, as the grid must be full.
+#   x_run after F_A (A's own cycle, for x_run past the rearm table) moves
+#   the fall by this much; the next cycle keeps the timing of the fall
+#   without it. Where h reaches back past the cycle's own avalanche, the
+#   photon comes 0.5 ns after that avalanche instead, as the grid must be
+#   full.
 set pair_index [expr {$levels / 2}]
 lassign [lindex $table $pair_index] pair_level pair_step
 set pair_guess [lindex $guesses $pair_index]
